@@ -1,0 +1,351 @@
+Design review of the CS-ROM
+===========================
+
+The design review of the CS-ROM plan found 23 cases in which the macro as first
+planned would fail a row of the specification or a budget. Each was checked
+against the plan (the share-switch injection case also in one short
+simulation) and fixed in the plan without easing any requirement, and a finding
+closes when its covering test or run exists and passes.
+
+
+1. Findings
+-----------
+
+The findings are listed below. Step numbers refer to the order of work in the
+CS-ROM architecture (section 10), and each bench is the ngspice deck of the same
+name under ``benches/`` (the offset bench is ``benches/offset.sp``). A status of
+open means that no covering test or run exists yet, and partly covered names the
+part that does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - DR1
+     - When CS falls, V_REF takes the channel charge of eight share switches
+       and each V_IN that of one. V_REF ends about 60 mV below V_IN (0.144 V
+       against 0.205 V in one short simulation at tt). The window row then
+       fails on V_REF, and the sense trip moves by about 0.18·V_CS.
+     - serious
+     - Half-width dummy devices, driven by the inverse of CS, on both terminals
+       of every share switch. V_CS is probed on a V_IN that reads 1 when SAE
+       rises, with V_REF less V_IN printed beside it. The offset bench carries
+       all eight P4 loads on V_REF.
+     - one-group read path after extraction (step 3), offset bench (step 2),
+       read bench (step 5)
+     - open
+   * - DR2
+     - The first sense amplifier keeps its losing branch conducting until SAE
+       falls. Eight amplifiers then draw 0.14 to 1.4 pJ per read against a
+       budget of 80 fJ, and the energy ratio reaches 0.7 to 1.6.
+     - serious
+     - Cross-coupled inverters on the input drains cut the losing branch at the
+       decision, a completion detector on the outputs ends SAE, and a
+       set-reset stage holds DOUT. The energy per decision is measured on the
+       extracted layout.
+     - sense-amplifier energy run after extraction (step 2)
+     - open
+   * - DR3
+     - The first energy budget is optimistic. The balanced shared node of 34 to
+       39 fF, the pulldown control for 33 gates and the node charges of the
+       sense amplifiers bring the ratio to 0.64 to 0.75 against the
+       specification's 0.60.
+     - serious
+     - The energy ratio is named the principal risk. Only the selected column's
+       pulldowns are released, every control line switches only when needed,
+       and the budget is rewritten from measured node charges before the
+       decoders are drawn.
+     - budget rewritten from measured figures (step 3), energy bench (step 7)
+     - open
+   * - DR4
+     - CS can rise while the old Y[j] is still on and share onto the previous
+       bitlines, which lowers V_CS to 0.11 to 0.14 V. If Y[j] goes off
+       between reads instead, V_IN keeps the last read's charge and the next
+       V_CS reaches 0.32 to 0.34 V.
+     - serious
+     - CS starts from a replica of the register and column-decode path and
+       rises after Y[j] has settled. Y[j] stays on through evaluate, sense and
+       the next precharge, and each V_IN has a reset to VSS gated by PCH. The
+       read bench alternates words that differ in both row and column bits.
+     - read bench (step 5), one-group read path after extraction (step 3)
+     - open
+   * - DR5
+     - A current ramp into V_IN with the macro idle meets either a bitline
+       clamped to VSS or C_I alone and gives a C_BL that is far off. Restoring
+       C_CS also draws M·(C_BL + C_I)·V_CS·VDD, not M·C_BL·V_CS·VDD.
+     - serious
+     - The ramp (about 2 uA for 0.5 ns) goes into V_IN during evaluate of a
+       read whose cell stores 1. The capacitance that shares (bitline with its
+       mux and sense load) is used in the hand formula and the datasheet, with
+       the bitline-only value beside it. The limits of ``bitline_energy_hand``
+       are unchanged.
+     - energy bench (step 7), test of the hand analysis (step 1)
+     - partly covered (C_BL of the array tile, see below)
+   * - DR6
+     - An NMOS column mux in the reference passes a 1 as VDD less a threshold
+       and leaves its sense inverter conducting, about 1 pJ more per read at
+       100 MHz. The ratio would then pass whatever the CS-ROM does, and no
+       bench read the reference's data.
+     - serious
+     - The reference uses a CMOS transmission-gate mux and meets the same
+       access time. The energy bench compares every DOUT bit of both macros
+       with the contents.
+     - energy bench (step 7)
+     - open
+   * - DR7
+     - The CRP budget counted only the PA lines. With about 5 fF of overhead
+       per change on the lighter PB lines, a step that changes both groups
+       saves about 23 %, and a control that toggles every cycle costs energy
+       when its group does not change.
+     - serious
+     - The switching of the CRP itself is budgeted per group at a quarter of
+       C_L·VDD², and each group's control switches only when that group's
+       address bits change. The crp bench runs a sequential and a
+       pseudo-random sequence and reports the smaller saving.
+     - crp bench (step 4)
+     - open
+   * - DR8
+     - Benches at five corners on the extracted macro, 150 Monte Carlo samples
+       and fault re-runs come to about 190 core-minutes, which is 95 minutes
+       on 2 cores against the 60 minutes allowed for CI.
+     - serious
+     - CI time is budgeted at 100 core-minutes, with under 1 core-minute per
+       bench run, under 8 s per Monte Carlo sample and at most 3 bisection
+       steps for fmax. Every issue records the core-minutes it adds.
+     - CI time table in each closing note (from step 1)
+     - partly covered (closing notes, see below)
+   * - DR9
+     - The access chain left out the column decode before CS and the
+       non-overlap gaps. With them it comes to about 9.7 ns at ss and 1.62 V
+       against the specification's 12 ns.
+     - minor
+     - The chain is rewritten with both, and each stage is timed after
+       extraction as it is drawn.
+     - read bench (step 5)
+     - open
+   * - DR10
+     - A leakage figure from an operating point lets the latches and the
+       self-timed loop settle in any state, mid-rail included.
+     - minor
+     - Leakage is taken at the end of a transient that reads and then stops
+       the clock.
+     - leakage bench (step 5)
+     - open
+   * - DR11
+     - The order of SAE falling, the output capture and PCH rising was left
+       open, so at ff the amplifier reset can race the capture.
+     - minor
+     - The order is fixed in the read cycle. SAE falls after the output stage
+       has captured, and PCH rises after SAE falls.
+     - read bench at ff_cold (step 5)
+     - open
+   * - DR12
+     - With balance loads and a C_BL of 10 fF, a dropped dummy bitline gives
+       about 0.154 V at tt, inside the window. The fault is then caught only
+       at the 1.62 V corners.
+     - minor
+     - The corner that catches the fault is recorded, and the design is not
+       weakened to widen the catch.
+     - ``dummy_bitline_dropped`` fault (step 5)
+     - open
+   * - DR13
+     - A study constraint taken from 10 fixed mismatch samples can fit those
+       draws rather than the offset of the design.
+     - minor
+     - The chosen set is run through the full 50-sample offset bench at three
+       corners before it is committed.
+     - sizing study (step 8)
+     - open
+   * - DR14
+     - The dummy column sits at VDD in standby, so the array is not free of
+       drain voltage as first stated (about 0.6 nA at ff and 85 C).
+     - minor
+     - The statement in the leakage budget is corrected.
+     - leakage bench (step 5)
+     - open
+   * - DR15
+     - When SAE fires, the tail nodes kick V_REF through eight P4 gates against
+       two gates on each V_IN. With passive balance loads the trip moves from
+       0.10 V to about 0.175 V, and a stored 1 keeps only 25 mV of margin.
+     - serious
+     - Balance loads on V_IN are MOS gate capacitors with their channel on
+       their own amplifier's tail. They are sized so that each V_IN takes half
+       the kick into V_REF, because the trip sits at V_IN = V_REF/2. The
+       offset bench fires all eight amplifiers through the extracted path.
+     - offset bench through the extracted path (step 2), read bench (step 5)
+     - open
+   * - DR16
+     - The ring check inspects only the ring instances that exist and passes a
+       sense amplifier with no ring at all.
+     - minor
+     - The ring check also requires a ring around every sense amplifier and
+       every matched pair.
+     - ring check tests (step 2)
+     - open
+   * - DR17
+     - The 16x16 trim needs only 2-to-4 row predecoding, so the pattern test
+       never exercises the 3-to-8 CRP group. Its 16 reads can also leave one
+       column of a group unread.
+     - minor
+     - The pattern sequence reads both columns of every group. The 3-to-8
+       group is exercised by the crp bench and the 32x32 read bench.
+     - pattern bench (step 6), crp bench (step 4), read bench (step 5)
+     - open
+   * - DR18
+     - A reference that precharges all 32 bitlines wastes 12 of its 16
+       discharged bitlines per read (about 470 fJ). Against the conventional
+       low-power ROM of "A Low Power ROM Using a Single Charge Sharing
+       Capacitor and Hierarchical Bit Line" (section III.1), the CS-ROM budget
+       of the plan gives a ratio near 1.0.
+     - serious
+     - ``fsrom_32x32`` precharges only the bitlines selected by Y[j], with
+       devices sized for the access-time row, and the energy row is held
+       against it. The all-bitline variant is printed beside it and gates
+       nothing. If the ratio cannot close, the out-of-reach analysis starts at
+       step 7 and the row stays printed as unmet with its best figure.
+     - energy bench (step 7)
+     - open
+   * - DR19
+     - At ss_cold with PA and PB both changing, the recycle reaches only about
+       83 % of VDD/2 in 0.5 ns, which leaves about 5.6 fF per read for all
+       CRP switches and control. Two switch nets per group and a fanned-out
+       share pulse exceed that, and the net saving falls near -34 %.
+     - serious
+     - The CRP is budgeted from a gate list at ss_cold before it is drawn, with
+       a control built from nets that already toggle (the line's own level
+       and its new decode). The crp bench runs on schematics first. If the
+       budget cannot close, that analysis opens the out-of-reach record.
+     - gate-list budget at ss_cold and crp bench on schematics (step 4)
+     - open
+   * - DR20
+     - With per-run costs of 3.6 s to load the models and 86 s of CPU for a
+       1,200-transistor RC chain over 20 ns, sign-off alone comes near
+       85 minutes on 2 cores. How sign-off spreads its runs over cores was not
+       known.
+     - serious
+     - A whole sign-off run is timed under ``taskset -c 0,1`` and on all
+       cores. Benches use short counted sequences, fmax one stepped-period
+       transient per corner, and the study two serial trials in CI.
+     - CI time table in each closing note (from step 1)
+     - open
+   * - DR21
+     - Once the study shortens evaluate, a stored 0 can leave V_IN at 0.06 V
+       when SAE rises at V_CS = 0.18 V. A nominal amplifier still reads it
+       right, but one whose trip lies 0.40·V_CS low, inside the offset row,
+       reads it as 1.
+     - serious
+     - The read bench prints vin0_frac, the highest V_IN of a stored 0 when SAE
+       rises over V_CS. The specification's row ``zero_level`` holds it at
+       0.10 at every corner, and the sizing study takes the same limit as a
+       constraint.
+     - read bench (step 5), sizing study (step 8)
+     - open
+   * - DR22
+     - A generator that swaps two PB lines still passes LVS, because layout and
+       netlist come from one description. No row compared the contents of the
+       32x32 macro.
+     - serious
+     - The read and energy benches count wrong bits as the locked rows
+       ``read_errors`` and ``energy_errors``. A contents check in CI reads all
+       128 addresses of the ``csrom_32x32`` netlist at tt against the contents
+       file.
+     - read bench and contents check (step 5), energy bench (step 7)
+     - open
+   * - DR23
+     - The fmax search accepted any period at which a nominal read is right.
+       With C_CS recharged only to 0.9 V, V_CS falls to 0.10 V and the margin
+       to 50 mV, and parts with an offset inside the offset row misread at the
+       printed clock.
+     - serious
+     - The fmax bench also rejects a period at which V_CS when SAE rises is
+       more than 5 % below the read bench's value at that corner.
+     - fmax bench (step 5)
+     - open
+
+Two findings are partly covered. For DR5, the C_BL of the array tile, measured
+by a current ramp while the bitline floats, is recorded in ``doc/budget.rst``.
+The ramp into V_IN during evaluate of a read and the ``bl_hand_ratio`` row will
+follow with the read path and the energy bench. For DR8, the core-minutes of the
+sign-off run and the tests are recorded in each closing note from the first
+issue on, and the budget of the whole macro is still open.
+
+
+2. Cases from the second review
+-------------------------------
+
+A second review of the plan (project issue 6) raised the three cases below. Each
+holds against the plan and duplicates a finding of section 1, and the fix of
+that finding covers it. A status of not built yet means that the covering part
+does not exist, and the case stands as a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 15 8
+
+   * - Case
+     - Failing case
+     - Finding
+     - Covered once built
+     - Rows in signoff/pending
+     - Status
+   * - 1
+     - No row or study constraint limited the charge that a stored 0 leaves on
+       V_IN. After a shortened evaluate, an amplifier whose trip lies
+       0.40·V_CS low reads such a 0 as 1.
+     - DR21
+     - the specification's row ``zero_level`` in the read bench, and the same
+       limit as a constraint of the sizing study
+     - ``csrom:spec:zero_level``, ``build:bench:read``,
+       ``build:study:sizing``
+     - not built yet
+   * - 2
+     - Wrong words in the 32x32 macro could pass every binding row. A generator
+       that swaps PB[5] and PB[6] passes LVS, because layout and netlist come
+       from one description.
+     - DR22
+     - the rows ``read_errors`` and ``energy_errors``, and the contents check
+       of all 128 addresses
+     - ``csrom:spec:read_errors``, ``csrom:spec:energy_errors``,
+       ``build:bench:contents``
+     - not built yet
+   * - 3
+     - The fmax search accepted clocks at which the sense margin had collapsed,
+       with C_CS no longer recharged to VDD and V_CS far below its read value.
+     - DR23
+     - the fmax bench's rejection of a period with a low V_CS
+     - ``build:bench:fmax``
+     - not built yet
+
+
+3. Findings of the project
+--------------------------
+
+The finding below came from the first measurement of the array tile and is
+kept with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 30 15 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - P1
+     - The bitline load is not nearly the same for every data. A bitline of
+       stored 1 measures 6.99 fF against 13.87 fF for stored 0, so V_CS at
+       1.8 V moves from about 0.20 to 0.24 V with the contents of the
+       selected columns (``doc/budget.rst``, section 1.3).
+     - minor
+     - None yet. Both ends lie inside the window at 1.8 V, and the read bench
+       must read both extremes at every corner.
+     - read bench (step 5), ``miss:cbl:all_one_bitline``
+     - open

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# cell.py    a drawn cell with its own netlist and pin list
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from kimlo.tech import DBU, DEVICES, snap
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    layout.kimlo_cells = {}
+    return layout
+
+
+def shared(layout, name, make):
+    """The cell of this name in the layout, drawn by make() the first time."""
+    cells = layout.kimlo_cells
+    if name not in cells:
+        cells[name] = make()
+    return cells[name]
+
+
+class Cell:
+    """A layout cell and the netlist that describes it.
+
+    The netlist is written from the devices and instances recorded here,
+    never extracted from the shapes.
+    """
+
+    def __init__(self, layout, name, ports):
+        if layout.has_cell(name):
+            raise ValueError(f"cell {name} drawn twice")
+        self.layout = layout
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.ports = list(ports)
+        self.directions = {port: "inout" for port in self.ports}
+        self.lines = []
+        self.children = []
+        self.count = 0
+
+    # ==========================================================================
+    # Netlist
+    # ==========================================================================
+
+    def direction(self, port, value):
+        if port not in self.directions:
+            raise KeyError(f"{self.name} has no port {port}")
+        self.directions[port] = value
+
+    def device(self, kind, drain, gate, source, body, w, l):
+        self.count += 1
+        model = DEVICES[kind]
+        self.lines.append(
+            f"XM{self.count} {drain} {gate} {source} {body} {model} "
+            f"w={snap(w):g} l={snap(l):g}")
+
+    def diode(self, anode, cathode, w, l):
+        """An n+ to p-well junction diode of w by l um."""
+        self.count += 1
+        area = w * l
+        perimeter = 2 * (w + l)
+        self.lines.append(
+            f"XD{self.count} {anode} {cathode} sky130_fd_pr__diode_pw2nd_05v5 "
+            f"area={area:.6g} perim={perimeter:.6g}")
+
+    def place(self, child, x, y, nets, mirror=False):
+        """Instance a child cell at (x, y) and connect its ports by name."""
+        missing = [port for port in child.ports if port not in nets]
+        if missing:
+            raise KeyError(f"{child.name} in {self.name}: ports {missing} not connected")
+        trans = kdb.DTrans(kdb.DTrans.M0 if mirror else kdb.DTrans.R0, snap(x), snap(y))
+        self.cell.insert(kdb.DCellInstArray(child.cell.cell_index(), trans))
+        if child not in self.children:
+            self.children.append(child)
+        self.count += 1
+        wires = " ".join(nets[port] for port in child.ports)
+        self.lines.append(f"X{self.count} {wires} {child.name}")
+
+    def subckt(self):
+        header = f".subckt {self.name} {' '.join(self.ports)}"
+        return "\n".join([header, *self.lines, f".ends {self.name}"])
+
+    def netlist(self):
+        """This cell's subcircuit after those of every cell below it."""
+        seen, blocks = set(), []
+
+        def visit(cell):
+            for child in cell.children:
+                visit(child)
+            if cell.name not in seen:
+                seen.add(cell.name)
+                blocks.append(cell.subckt())
+
+        visit(self)
+        return "\n\n".join(blocks) + "\n"
+
+    # ==========================================================================
+    # Files
+    # ==========================================================================
+
+    def write(self, build="build"):
+        build = Path(build)
+        for folder in ("gds", "spice", "pins"):
+            (build / folder).mkdir(parents=True, exist_ok=True)
+
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.select_all_layers()
+        options.clear_cells()
+        options.add_cell(self.cell.cell_index())
+        self.layout.write(str(build / "gds" / f"{self.name}.gds"), options)
+
+        title = f"* {self.name}    netlist written by kimlo from the cell's description\n"
+        (build / "spice" / f"{self.name}.spice").write_text(title + self.netlist())
+
+        pins = [f"{port} {self.directions[port]}" for port in self.ports]
+        (build / "pins" / f"{self.name}.pins").write_text("\n".join(pins) + "\n")

@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# dummy_column.py    all-zero dummy bitlines with gates on a VSS strip
+# ------------------------------------------------------------------------------
+
+from kimlo import draw
+from kimlo.cell import Cell
+from kimlo.cells import rom_cell as rc
+from kimlo.tech import RULES
+
+R = RULES
+
+# licon of the gate contact, measured from the right edge of the last column
+CONTACT_X = 0.17
+STRIP_LEFT = -0.005
+STRIP_RIGHT = 0.345
+MET1_HALF = 0.145
+
+
+def dummy_column(layout, rows=32, columns=1, name="dummy_column"):
+    """K bitlines of cells that all store 0, with every gate tied to VSS.
+
+    The gates end at the right in poly contacts under an li, mcon and met1
+    strip that carries VSS. Ports are BLD0 to BLD(K-1) and VSS.
+    """
+    if rows % 2 or rows <= 0:
+        raise ValueError(f"dummy_column needs an even row count, got {rows}")
+    ports = [f"BLD{k}" for k in range(columns)] + ["VSS"]
+    cell = Cell(layout, name, ports)
+    c = cell.cell
+    pair = rc.pair(layout, (0, 0))
+
+    height = rows // 2 * rc.HEIGHT
+    right = columns * rc.COLUMN
+    xc = right + CONTACT_X
+    for k in range(columns):
+        for p in range(rows // 2):
+            nets = {"BL": f"BLD{k}", "WL0": "VSS", "WL1": "VSS", "VSS": "VSS"}
+            cell.place(pair, k * rc.COLUMN, p * rc.HEIGHT, nets)
+
+    # gate contacts
+    for p in range(rows // 2):
+        for row in (0, 1):
+            y = p * rc.HEIGHT + rc.gate_centre(row)
+            bottom, top = (p * rc.HEIGHT + edge for edge in rc.gate_span(row))
+            draw.rect(c, "poly", right - 0.01, bottom, xc, top)
+            draw.poly_contact(c, xc, y, wide="x")
+
+    # VSS strip
+    contact = R["licon_size"] / 2 + R["licon_diff_enclosure"]
+    draw.rect(c, "li", right + STRIP_LEFT, -R["li_width"] / 2,
+              right + STRIP_RIGHT, height + R["li_width"] / 2)
+    draw.rect(c, "met1", xc - MET1_HALF, -contact, xc + MET1_HALF, height + contact)
+    draw.mcon_column(c, xc, 0, height)
+    npc = R["licon_size"] / 2 + R["npc_licon_enclosure"]
+    draw.rect(c, "npc", xc - npc, rc.gate_span(0)[0] - 0.1, xc + npc, height - rc.REGION / 2 + 0.1)
+    return cell
+
+
+def build(layout):
+    return dummy_column(layout)

@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# conftest.py    shared test set-up
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))

@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+# test_cells.py    drawing layer, cell netlists and the array tile
+# ------------------------------------------------------------------------------
+
+import klayout.db as kdb
+import pytest
+
+from kimlo import draw
+from kimlo.build import build
+from kimlo.cell import Cell, new_layout
+from kimlo.cells import rom_cell as rc
+from kimlo.cells.rom_tile import rom_tile
+from kimlo.contents import bit, read_hex
+from kimlo.tech import LABELS
+
+from conftest import ROOT
+
+
+# ==============================================================================
+# Drawing layer
+# ==============================================================================
+
+def test_span_fits_cuts():
+    assert len(draw.span(0.42, 0.17, 0.17, 0.04)) == 1
+    assert len(draw.span(1.0, 0.17, 0.17, 0.04)) == 3
+    centres = draw.span(1.0, 0.17, 0.17, 0.04)
+    assert centres[1] - centres[0] == pytest.approx(0.34)
+
+
+def test_empty_rectangle_fails():
+    cell = Cell(new_layout(), "empty", [])
+    with pytest.raises(ValueError):
+        draw.rect(cell.cell, "met1", 0, 0, 0, 1)
+
+
+def test_mos_fingers():
+    layout = new_layout()
+    cell = Cell(layout, "pair", [])
+    shape = draw.mos(cell.cell, "p", 0, 0, 1.0, 0.5, fingers=2)
+    assert len(shape["strips"]) == 3
+    assert len(shape["gates"]) == 2
+    assert not cell.cell.shapes(draw.layer(layout, "nwell")).is_empty()
+    with pytest.raises(ValueError):
+        draw.mos(cell.cell, "nokit", 0, 0, 1.0, 0.5)
+
+
+# ==============================================================================
+# Cell netlists
+# ==============================================================================
+
+def test_cell_pair_netlist():
+    layout = new_layout()
+    assert "XM" not in rc.rom_cell(layout, (1, 1)).subckt()
+    text = rc.rom_cell(layout, (1, 0)).subckt()
+    assert "BL WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in text
+    assert "WL0 VSS" not in text
+
+
+def test_cell_bad_data():
+    with pytest.raises(ValueError):
+        rc.rom_cell(new_layout(), (0, 2))
+
+
+def test_unconnected_port_fails():
+    layout = new_layout()
+    child = rc.pair(layout, (0, 0))
+    parent = Cell(layout, "parent", ["BL"])
+    with pytest.raises(KeyError):
+        parent.place(child, 0, 0, {"BL": "BL"})
+
+
+def test_cell_drawn_twice_fails():
+    layout = new_layout()
+    Cell(layout, "twice", [])
+    with pytest.raises(ValueError):
+        Cell(layout, "twice", [])
+
+
+def test_tile_wrong_row_count():
+    with pytest.raises(ValueError):
+        rom_tile(new_layout(), [0] * 31, rows=31)
+
+
+# ==============================================================================
+# Array tile
+# ==============================================================================
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    build("rom_tile_32x4", folder)
+    return folder
+
+
+def test_tile_devices_follow_contents(tile):
+    words = read_hex(ROOT / "rom" / "tile_32x4.hex", 32, 4)
+    text = (tile / "spice" / "rom_tile_32x4.spice").read_text()
+    zeros = sum(1 - bit(word, j) for word in words for j in range(4))
+    per_pair = {name: text.split(f".subckt {name} ")[1].split(".ends")[0].count("XM")
+                for name in ("rom_cell_00", "rom_cell_01", "rom_cell_10", "rom_cell_11")}
+    placed = 0
+    for line in text.split(".subckt rom_tile_32x4")[1].splitlines():
+        name = line.split()[-1] if line.startswith("X") else ""
+        placed += per_pair.get(name, 0)
+    assert placed == zeros
+
+
+def test_tile_ports_labelled_on_met1(tile):
+    layout = kdb.Layout()
+    layout.read(str(tile / "gds" / "rom_tile_32x4.gds"))
+    top = layout.top_cell()
+    labels = {text.text_string for text in
+              top.shapes(layout.layer(*LABELS["met1"])).each() if text.is_text()}
+    ports = (tile / "pins" / "rom_tile_32x4.pins").read_text().split()[::2]
+    assert len(ports) == 38
+    assert set(ports) <= labels

@@ -1,0 +1,30 @@
+# KIMLO
+
+KIMLO is a Python layout-primitive library for the SKY130 process and a low-power charge-sharing mask ROM (CS-ROM) built from it. The macro `csrom_32x32` holds 128 words of 8 bits in an array of 32 word lines by 32 bitlines. Each read shares the charge of one dummy bitline, precharged to VDD, with the eight selected bitlines, so a bitline swings by about 0.2 V instead of the full supply. Every device is an `nfet_01v8` or `pfet_01v8` of the kit, drawn by the project's own code with `klayout.db`. The design is described in the architecture of the CS-ROM, and the method follows "A Low Power ROM Using a Single Charge Sharing Capacitor and Hierarchical Bit Line" (section II.1).
+
+## 1. Status
+
+The cells drawn so far are listed below. Everything not yet built or met is listed in `signoff/pending`, which CI prints.
+
+| cell | contents | sign-off |
+|---|---|---|
+| rom_cell | diffusion-programmed NOR cell pair on one bitline | inside rom_tile_32x4 |
+| dummy_column | all-zero dummy bitline with its gates tied to VSS | inside rom_tile_32x4 |
+| rom_tile_32x4 | 32 rows by 4 bitlines and one dummy bitline, programmed from `rom/tile_32x4.hex`, with a p-tap run | DRC, LVS, extraction |
+
+The measured bitline capacitance and the budget are in `doc/budget.rst`, and the design-review findings in `doc/design_review.rst`.
+
+## 2. Tools
+
+The build needs Python 3.10 or newer with the `klayout` module, ngspice, Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. Sign-off needs the `signoff` command, which judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the pending list, and a row of `signoff/pending` stays open until its check passes.
+
+## 3. Commands
+
+The two commands below build the cells and test them.
+
+| command | action |
+|---|---|
+| `make` | writes every GDS, netlist and pin list into `build/` |
+| `make test` | runs the unit tests and `signoff run signoff/csrom.toml` |
+
+`make budget` extracts the array tile and measures its bitline capacitance by a current ramp in ngspice (about one minute). `.ci/run` installs what CI uses and runs `make test`.
