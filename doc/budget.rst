@@ -147,6 +147,9 @@ alone.
    * - unit tests
      - 0.9
      - 0.9
+   * - ``signoff run signoff/csrom.toml`` on all 8 cores
+     - 5.6
+     - 8.6
    * - ``signoff run signoff/csrom.toml`` on cores 0 and 1
      - 6.0
      - 7.7

@@ -157,16 +157,22 @@ def tap_strip(cell, kind, x0, y0, x1, y1):
     rect(cell, implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
     if kind == "n":
         well = R["nwell_ntap_enclosure"]
-        rect(cell, "nwell", x0 - well, y0 - well, x1 + well, y1 + well)
+        grow_x = max(well, (R["nwell_width"] - (x1 - x0)) / 2)
+        grow_y = max(well, (R["nwell_width"] - (y1 - y0)) / 2)
+        rect(cell, "nwell", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
     margin = R["tap_licon_enclosure"]
+    reach = R["licon_size"] / 2 + R["li_licon_enclosure2"]
+    half_li = R["li_width"] / 2
     if y1 - y0 >= x1 - x0:
         xc = (x0 + x1) / 2
-        licon_column(cell, xc, y0, y1, margin)
-        rect(cell, "li", xc - R["li_width"] / 2, y0, xc + R["li_width"] / 2, y1)
+        centres = licon_column(cell, xc, y0, y1, margin)
+        rect(cell, "li", xc - half_li, min(y0, centres[0] - reach),
+             xc + half_li, max(y1, centres[-1] + reach))
     else:
         yc = (y0 + y1) / 2
-        licon_row(cell, yc, x0, x1, margin)
-        rect(cell, "li", x0, yc - R["li_width"] / 2, x1, yc + R["li_width"] / 2)
+        centres = licon_row(cell, yc, x0, x1, margin)
+        rect(cell, "li", min(x0, centres[0] - reach), yc - half_li,
+             max(x1, centres[-1] + reach), yc + half_li)
 
 
 # ==============================================================================
@@ -203,10 +209,11 @@ def mos(cell, kind, x, y, w, l, fingers=1):
     strips, gates = [], []
     cap = R["poly_endcap"]
     half_li = R["li_width"] / 2
+    reach = R["licon_size"] / 2 + R["li_licon_enclosure2"]
     for i in range(fingers + 1):
         xc = x + i * (sd + l) + sd / 2
-        licon_column(cell, xc, y, y + w, R["licon_diff_enclosure"])
-        rect(cell, "li", xc - half_li, y, xc + half_li, y + w)
+        centres = licon_column(cell, xc, y, y + w, R["licon_diff_enclosure"])
+        rect(cell, "li", xc - half_li, centres[0] - reach, xc + half_li, centres[-1] + reach)
         strips.append(snap(xc))
         if i < fingers:
             gx = x + (i + 1) * sd + i * l
