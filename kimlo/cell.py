@@ -50,6 +50,8 @@ class Cell:
     def direction(self, port, value):
         if port not in self.directions:
             raise KeyError(f"{self.name} has no port {port}")
+        if value not in ("input", "output", "inout", "power", "ground"):
+            raise ValueError(f"{self.name}: unknown direction {value!r} for {port}")
         self.directions[port] = value
 
     def device(self, kind, drain, gate, source, body, w, l):

@@ -88,14 +88,6 @@ def mcon_column(cell, x, y0, y1):
     return [y0 + yc for yc in centres]
 
 
-def mcon_row(cell, y, x0, x1):
-    size = R["mcon_size"]
-    centres = span(x1 - x0, size, R["mcon_space"], 0.0)
-    for xc in centres:
-        square(cell, "mcon", x0 + xc, y, size)
-    return [x0 + xc for xc in centres]
-
-
 def poly_contact(cell, x, y, wide="x"):
     """Poly pad, licon, npc and li pad centred on (x, y).
 

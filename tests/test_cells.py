@@ -44,6 +44,22 @@ def test_mos_fingers():
         draw.mos(cell.cell, "nokit", 0, 0, 1.0, 0.5)
 
 
+def test_via_stack_pads():
+    layout = new_layout()
+    cell = Cell(layout, "via", [])
+    draw.via_stack(cell.cell, 0, 0)
+    for name in ("via", "met1", "met2"):
+        assert not cell.cell.shapes(draw.layer(layout, name)).is_empty()
+
+
+def test_direction_checked():
+    cell = Cell(new_layout(), "ports", ["A"])
+    with pytest.raises(KeyError):
+        cell.direction("B", "input")
+    with pytest.raises(ValueError):
+        cell.direction("A", "sideways")
+
+
 # ==============================================================================
 # Cell netlists
 # ==============================================================================
@@ -111,6 +127,8 @@ def test_tile_ports_labelled_on_met1(tile):
     top = layout.top_cell()
     labels = {text.text_string for text in
               top.shapes(layout.layer(*LABELS["met1"])).each() if text.is_text()}
-    ports = (tile / "pins" / "rom_tile_32x4.pins").read_text().split()[::2]
+    pins = dict(line.split() for line in (tile / "pins" / "rom_tile_32x4.pins").read_text().splitlines())
+    ports = list(pins)
     assert len(ports) == 38
+    assert pins["WL0"] == "input" and pins["BL0"] == "inout" and pins["VSS"] == "ground"
     assert set(ports) <= labels

@@ -40,6 +40,9 @@ def rom_tile(layout, data, rows=32, columns=4, name=None):
     ports = [f"WL{r}" for r in range(rows)] + [f"BL{j}" for j in range(columns)]
     ports += ["BLD", "VSS"]
     cell = Cell(layout, name, ports)
+    for r in range(rows):
+        cell.direction(f"WL{r}", "input")
+    cell.direction("VSS", "ground")
     c = cell.cell
     height = rows // 2 * rc.HEIGHT
 
