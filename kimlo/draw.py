@@ -133,6 +133,34 @@ def via_stack(cell, x, y):
     rect(cell, "met2", x - far2, y - near2, x + far2, y + near2)
 
 
+def contact_run(cell, x0, y0, x1, y1, margin):
+    """Licons along the long axis of a diffusion or tap run, under an li strip.
+
+    The li covers the run and reaches past the end licons by the li.5
+    enclosure. Returns the licon centres along the run.
+    """
+    reach = R["licon_size"] / 2 + R["li_licon_enclosure2"]
+    half_li = R["li_width"] / 2
+    if y1 - y0 >= x1 - x0:
+        xc = (x0 + x1) / 2
+        centres = licon_column(cell, xc, y0, y1, margin)
+        rect(cell, "li", xc - half_li, min(y0, centres[0] - reach),
+             xc + half_li, max(y1, centres[-1] + reach))
+    else:
+        yc = (y0 + y1) / 2
+        centres = licon_row(cell, yc, x0, x1, margin)
+        rect(cell, "li", min(x0, centres[0] - reach), yc - half_li,
+             max(x1, centres[-1] + reach), yc + half_li)
+    return centres
+
+
+def nwell(cell, x0, y0, x1, y1, enclosure):
+    """An n-well around a box, grown to the minimum well width where needed."""
+    grow_x = max(enclosure, (R["nwell_width"] - (x1 - x0)) / 2)
+    grow_y = max(enclosure, (R["nwell_width"] - (y1 - y0)) / 2)
+    return rect(cell, "nwell", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
+
+
 # ==============================================================================
 # Taps
 # ==============================================================================
@@ -148,23 +176,8 @@ def tap_strip(cell, kind, x0, y0, x1, y1):
     implant = "psdm" if kind == "p" else "nsdm"
     rect(cell, implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
     if kind == "n":
-        well = R["nwell_ntap_enclosure"]
-        grow_x = max(well, (R["nwell_width"] - (x1 - x0)) / 2)
-        grow_y = max(well, (R["nwell_width"] - (y1 - y0)) / 2)
-        rect(cell, "nwell", x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
-    margin = R["tap_licon_enclosure"]
-    reach = R["licon_size"] / 2 + R["li_licon_enclosure2"]
-    half_li = R["li_width"] / 2
-    if y1 - y0 >= x1 - x0:
-        xc = (x0 + x1) / 2
-        centres = licon_column(cell, xc, y0, y1, margin)
-        rect(cell, "li", xc - half_li, min(y0, centres[0] - reach),
-             xc + half_li, max(y1, centres[-1] + reach))
-    else:
-        yc = (y0 + y1) / 2
-        centres = licon_row(cell, yc, x0, x1, margin)
-        rect(cell, "li", min(x0, centres[0] - reach), yc - half_li,
-             max(x1, centres[-1] + reach), yc + half_li)
+        nwell(cell, x0, y0, x1, y1, R["nwell_ntap_enclosure"])
+    contact_run(cell, x0, y0, x1, y1, R["tap_licon_enclosure"])
 
 
 # ==============================================================================
@@ -195,17 +208,14 @@ def mos(cell, kind, x, y, w, l, fingers=1):
     implant = "nsdm" if kind == "n" else "psdm"
     rect(cell, implant, x - grow, y - grow, x + length + grow, y + w + grow)
     if kind == "p":
-        well = R["nwell_pdiff_enclosure"]
-        rect(cell, "nwell", x - well, y - well, x + length + well, y + w + well)
+        nwell(cell, x, y, x + length, y + w, R["nwell_pdiff_enclosure"])
 
     strips, gates = [], []
     cap = R["poly_endcap"]
     half_li = R["li_width"] / 2
-    reach = R["licon_size"] / 2 + R["li_licon_enclosure2"]
     for i in range(fingers + 1):
         xc = x + i * (sd + l) + sd / 2
-        centres = licon_column(cell, xc, y, y + w, R["licon_diff_enclosure"])
-        rect(cell, "li", xc - half_li, centres[0] - reach, xc + half_li, centres[-1] + reach)
+        contact_run(cell, xc - half_li, y, xc + half_li, y + w, R["licon_diff_enclosure"])
         strips.append(snap(xc))
         if i < fingers:
             gx = x + (i + 1) * sd + i * l

@@ -44,6 +44,23 @@ def test_mos_fingers():
         draw.mos(cell.cell, "nokit", 0, 0, 1.0, 0.5)
 
 
+def test_narrow_pfet_well_is_wide_enough():
+    layout = new_layout()
+    cell = Cell(layout, "narrow", [])
+    draw.mos(cell.cell, "p", 0, 0, 0.42, 0.25)
+    well = next(cell.cell.shapes(draw.layer(layout, "nwell")).each()).dbox
+    assert min(well.width(), well.height()) >= 0.84 - 1e-9
+
+
+def test_contact_run_reaches_past_end_licons():
+    layout = new_layout()
+    cell = Cell(layout, "run", [])
+    centres = draw.contact_run(cell.cell, 0, 0, 0.17, 0.42, 0.04)
+    li = next(cell.cell.shapes(draw.layer(layout, "li")).each()).dbox
+    assert li.bottom <= centres[0] - 0.165 + 1e-9
+    assert li.top >= centres[-1] + 0.165 - 1e-9
+
+
 def test_via_stack_pads():
     layout = new_layout()
     cell = Cell(layout, "via", [])
