@@ -2,11 +2,13 @@
 # Makefile    build, test and sign off the KIMLO cells
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG  := signoff/csrom.toml
 TILE    := rom_tile_32x4
+TILES   := build/extracted/$(TILE).spice build/extracted/$(TILE)_inverted.spice
+CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build test extract budget clean
+.PHONY: all build test extract cbl budget clean
 
 all: build
 
@@ -18,22 +20,25 @@ build:
 	$(PYTHON) -m kimlo.build
 
 # ==============================================================================
-# Test and sign-off
-# ==============================================================================
-
-test: build
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-
-# ==============================================================================
-# Bitline capacitance of the extracted tile
+# Bitline capacitance of the tile and its inverse, and the budget from it
 # ==============================================================================
 
 extract: build
-	signoff extract $(CONFIG) $(TILE)
+	signoff extract $(CONFIG) $(TILE) $(TILE)_inverted
 
-budget: extract
-	$(PYTHON) benches/cbl.py build/extracted/$(TILE).spice
+cbl: extract
+	$(PYTHON) benches/cbl.py $(TILES) --out build/cbl $(addprefix --corner ,$(CORNERS))
+
+budget: cbl
+	$(PYTHON) -m kimlo.budget $(addsuffix .txt,$(addprefix build/cbl/,$(CORNERS)))
+
+# ==============================================================================
+# Test and sign-off
+# ==============================================================================
+
+test: budget
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -2,138 +2,262 @@ Budget of the CS-ROM
 ====================
 
 The array of the CS-ROM is built from the diffusion-programmed cell pair
-``rom_cell``. A stored 0 is an ``nfet_01v8`` of W = 0.42 um and L = 0.15 um from
-the bitline to VSS, and a stored 1 leaves out the channel and the source while
-the bitline contact diffusion stays. The row pitch is 0.55 um and the column
-pitch 0.72 um, so a 32-row bitline is 17.6 um long. This document records the
-measured capacitances that replace the first estimates of the architecture,
-each with the run that made it.
+``rom_cell``. Every bit is an ``nfet_01v8`` of W = 0.42 um and L = 0.15 um with
+its drain on the shared bitline contact and its gate on its word line. A stored
+0 has its source on a VSS contact, and a stored 1 ends its source diffusion
+0.25 um past the gate, cut from every VSS contact by the diffusion spacing, so
+that its source floats. The bitline therefore sees the same drain junction,
+overlap and gate edge for every data. The row pitch is 0.69 um and the column
+pitch 0.72 um, so a 32-row bitline is 22.08 um long. This document records the
+measured figures that replace the first estimates of the architecture, each
+with the run that made it.
 
 
 1. Bitline capacitance
 ----------------------
 
-1.1 Method
-~~~~~~~~~~
+1.1 Row pitch
+~~~~~~~~~~~~~
 
-The tile ``rom_tile_32x4`` (32 rows, 4 bitlines and the dummy bitline) is
-extracted by ``signoff extract`` (Magic, capacitance only), and each bitline is
-then charged by a constant current of 2 uA in ngspice at tt and 27 C. Every word
-line and every other bitline is held at VSS, so the bitline under test floats,
-as it does between the release of its pulldown and the end of the share (design
-review DR5). The capacitance is I·Δt/ΔV over the band from 0.05 to 0.15 V, which
-brackets the sharing voltage. The dummy bitline is also measured over 0.2 to
-1.8 V, the band through which it discharges in a share.
-
-Both results were made by the command below (signoff 1.6c, ngspice 45, the
-kit's combined models, about 1.6 core-minutes).
-
-.. code-block:: sh
-
-   make budget
-   # runs: signoff extract signoff/csrom.toml rom_tile_32x4
-   #       python3 benches/cbl.py build/extracted/rom_tile_32x4.spice
-
-1.2 Results
-~~~~~~~~~~~
-
-The contents of ``rom/tile_32x4.hex`` give one bitline of each kind. The table
-lists the measured capacitance and the hand count of ``kimlo/bitline.py``, which
-adds the junction (area and field-edge sidewall at 0.1 V reverse bias), the
-gate-edge sidewall and gate-drain overlap of every present transistor, and the
-met1 wire with its coupling to both neighbours.
+The pitch is the sum of the rules below. The drain between the two gates of a
+pair holds only its contact, because every bit keeps its transistor. Across the
+boundary between two pairs each row draws its own source, so the two sources
+must clear each other by the diffusion spacing for every pair of neighbours.
 
 .. list-table::
    :header-rows: 1
 
-   * - bitline
-     - contents
-     - measured (fF)
-     - hand count (fF)
-     - measured / hand
-   * - BL0
-     - 32 stored 0
-     - 13.87
-     - 13.70
-     - 1.01
-   * - BL1
-     - 32 stored 1
-     - 6.99
-     - 6.83
-     - 1.02
-   * - BL2
-     - pairs 01 and 10
-     - 10.61
-     - 10.27
-     - 1.03
-   * - BL3
-     - pairs 00 and 11
-     - 10.37
-     - 10.27
-     - 1.01
-   * - BLD
-     - dummy, 32 stored 0, gates on VSS
-     - 14.48
-     - 13.70
-     - 1.06
+   * - part of one row
+     - rule
+     - um
+   * - gate
+     - minimum L of ``nfet_01v8``
+     - 0.15
+   * - half the drain
+     - licon to gate (licon.11) 0.055, half a licon 0.085
+     - 0.14
+   * - half the gap to the next pair's gate
+     - two sources of stored 0, each 0.055 + 0.17 + 0.04 (licon.11, licon,
+       licon.5a), and the diffusion spacing 0.27 (difftap.3), halved
+     - 0.40
+   * - row pitch
+     -
+     - 0.69
 
-The dummy bitline measures 12.52 fF over the 0.2 to 1.8 V band, because its
-junctions shrink with reverse bias. Every measured value lies within 6 % of the
-hand count, well inside the 30 % that the comparison allows.
+A stored 1 beside a stored 0 needs 0.25 (poly.7) + 0.27 + 0.265 = 0.785 um
+between gates, and two stored 1 need 0.77 um, so two stored 0 set the gap at
+0.80 um. Sharing one source between two neighbouring stored 0 would save
+0.0075 um per row, but the boundary would then have to be drawn from the data
+of both pairs. The two gates of a pair lie 0.43 um apart, closer than two poly
+contact pads allow (0.27 + 0.21 um), so the tile staggers the word-line
+contacts of the two rows of a pair by 0.54 um. The tile ``rom_tile_32x4``
+measures 130.63 um2, against 96.11 um2 for the first cell, whose pitch was
+0.55 um.
 
-The hand count of BL0 splits into 3.43 fF of junction area, 0.47 fF of field
-sidewall, 2.95 fF of gate-edge sidewall, 2.95 fF of overlap and 3.86 fF of
-wire. The architecture's first estimate of 10 to 15 fF holds for a bitline of
-stored 0. The 0.5 fF per drain contact that it assumed compares with 0.43 fF of
-junction that the model gives for one shared drain with its two gate edges, or
-0.63 fF with the overlap.
+1.2 Method
+~~~~~~~~~~
 
-1.3 Dependence on the data
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+The tile ``rom_tile_32x4`` (32 rows, 4 bitlines and the dummy bitline) and the
+tile ``rom_tile_32x4_inverted``, which holds every bit inverted, are extracted
+by ``signoff extract`` (Magic, capacitance only). Both tiles are signed off in
+DRC and LVS. In ngspice each line in turn floats while every other line and
+every word line is held at VSS, as a bitline is between the release of its
+pulldown and the end of the share (design review DR5). A constant current of
+5 uA charges the floating line from 0 V, and the capacitance is I·Δt/ΔV over
+two bands. The share band runs from 0.05 to 0.15 V, which brackets the
+sharing voltage. The dummy band runs from 0.2 V to the corner's VDD, the band
+through which the dummy bitline falls in a share. The corners tt, ss_cold and
+ff_hot take their process, supply and temperature from the specification's
+corner table.
 
-A bitline of stored 1 carries half the capacitance of one of stored 0 (6.99
-against 13.87 fF). The gate-edge sidewall and the overlap of the transistors
-(5.9 fF of hand count) are absent, and the contact island of a pair that stores
-11 is shorter than a shared drain (0.25 against 0.40 um). The bitline load is
-therefore not nearly the same for every data, as the architecture assumed.
+The figures below were made by the command below (signoff 1.6c, ngspice 45,
+the kit's combined models). ``make test`` runs the same command, so CI fails
+whenever the limits of section 1.4 are missed.
 
-Because V_CS follows the total charge on the shared nodes, it moves with the
-contents of the eight selected columns. With the measured dummy line (14.48
-fF) and balance loads of C_I = C_R = 22 fF, eight selected lines of stored 0
-give V_CS = 0.203 V at 1.8 V and eight of stored 1 give 0.245 V. With 27 fF the
-two ends are 0.203 and 0.238 V. Both lie inside the window of 0.15 to 0.30 V,
-and at 1.98 V the upper end reaches about 0.27 V. The case stands in
-``signoff/pending`` as ``miss:cbl:all_one_bitline``, and the read bench must
-read both extremes.
+.. code-block:: sh
 
-1.4 Contact islands in extraction
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   make budget
+   # runs: signoff extract signoff/csrom.toml rom_tile_32x4 rom_tile_32x4_inverted
+   #       python3 benches/cbl.py build/extracted/rom_tile_32x4.spice \
+   #           build/extracted/rom_tile_32x4_inverted.spice --out build/cbl \
+   #           --corner tt --corner ss_cold --corner ff_hot
+   #       python3 -m kimlo.budget build/cbl/tt.txt build/cbl/ss_cold.txt build/cbl/ff_hot.txt
 
-The kit's Magic rules take the junction capacitance of n+ diffusion from the
-device models and give a bare island of diffusion none. The contact island of
-a pair that stores 11 would therefore vanish from the extracted bitline, which
-would lose about 2.9 fF of junction in the all-1 case (hand count). To avoid
-this, each such island carries the diode identification layer (81/23), so that
-it is extracted as a ``sky130_fd_pr__diode_pw2nd_05v5`` of 0.105 um2 and 1.34 um
-perimeter, and the cell's own netlist holds the same diode. The layer adds no
-mask and LVS compares the diodes with the rest of the tile.
+1.3 Results
+~~~~~~~~~~~
+
+The contents of ``rom/tile_32x4.hex`` put 32 stored 0 on BL0, 32 stored 1 on
+BL1, the pairs 01 and 10 on BL2 and the pairs 00 and 11 on BL3, so the
+inverted tile swaps the two extremes. The table lists the share band in fF.
+The hand count of ``kimlo/bitline.py`` is the same for every line, because the
+data no longer enters it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - BL0 tile / inverted
+     - BL1 tile / inverted
+     - BL2 tile / inverted
+     - BL3 tile / inverted
+     - BLD
+     - hand count
+   * - tt, 1.8 V, 27 C
+     - 13.54 / 13.54
+     - 14.08 / 14.07
+     - 14.08 / 14.08
+     - 13.80 / 13.80
+     - 14.43
+     - 13.55
+   * - ss_cold, 1.62 V, -40 C
+     - 14.13 / 14.13
+     - 14.67 / 14.67
+     - 14.67 / 14.67
+     - 14.39 / 14.39
+     - 15.02
+     - 13.55
+   * - ff_hot, 1.98 V, 85 C
+     - 12.82 / 12.83
+     - 13.37 / 13.36
+     - 13.36 / 13.37
+     - 13.08 / 13.08
+     - 13.72
+     - 13.55
+
+The dummy band gives the table below in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - BL0
+     - BL1
+     - BL2
+     - BL3
+     - BLD
+     - hand count
+   * - tt
+     - 11.84
+     - 12.38
+     - 12.38
+     - 12.10
+     - 12.73
+     - 11.86
+   * - ss_cold
+     - 12.36
+     - 12.90
+     - 12.90
+     - 12.62
+     - 13.25
+     - 11.95
+   * - ff_hot
+     - 11.26
+     - 11.80
+     - 11.80
+     - 11.52
+     - 12.16
+     - 11.77
+
+The largest difference between a line of the tile and the same line of the
+inverted tile is 0.031 % (BL2 in the dummy band at ff_hot). A bitline of 32
+stored 1 therefore carries the same load as one of 32 stored 0 to within the
+accuracy of the ramp, where the first cell gave 6.99 against 13.87 fF.
+
+The lines still differ by their position. BL0 lies at the edge of the tile
+with one neighbour, BL3 and BLD lie beside the 0.24 um gap before the dummy
+column, and BLD has the VSS strip of the dummy column as its second
+neighbour. The spread from BL0 to BLD is 6.6 % at tt. Inside the 33-column
+array only the edge columns and the dummy column differ in this way.
+
+At tt the hand count of BL0 splits into 2.38 fF of junction area, 0.33 fF of
+field sidewall, 2.96 fF of gate-edge sidewall, 2.95 fF of overlap and 4.93 fF
+of wire.
+
+1.4 Limits of the bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cbl.py`` exits non-zero when a line of the tile and the same line of
+the inverted tile differ by more than 2 % in any band at any corner, or when a
+measured value lies outside 0.7 to 1.3 of its hand count. The measured over
+hand ratio lies between 0.998 and 1.074 at tt, 1.034 and 1.109 at ss_cold and
+0.947 and 1.033 at ff_hot. The hand count takes the unit values of the tt
+model card at every corner, which is why the ratio follows the corner.
+
+1.5 Second simulation
+~~~~~~~~~~~~~~~~~~~~~
+
+A small-signal AC run at tt on the same two extractions (each line biased at
+0.1 V, 1 MHz, every other line and word line at VSS) gave 13.52, 14.06, 14.06,
+13.78 and 14.42 fF for BL0, BL1, BL2, BL3 and BLD of the tile, and 13.53,
+14.06, 14.07, 13.78 and 14.42 fF for the inverted tile. Both lie within 0.2 %
+of the ramp. The AC deck was run once by hand outside the repository and is
+not part of CI.
 
 
-2. Energy of the bitlines
--------------------------
+2. Sharing voltage and bitline energy
+-------------------------------------
 
-With the measured C_BL, the bitline term of the read energy is
-M·(C_BL + C_I)·V_CS·VDD, as design review DR3 and DR5 require. At tt and 1.8 V,
-with C_I from 22 to 27 fF and the V_CS of section 1.3, it lies between 102 and
-119 fJ for any contents. The rest of the read-energy budget is rewritten from
-measured node charges once the sense amplifier and the read path are drawn.
+The sharing voltage follows from the charge on the shared nodes. The dummy
+falls from VDD to V_CS and each selected bitline rises from VSS, so
+``kimlo/analysis.py`` takes the dummy's dummy-band value C_D apart from the
+data bitline's share-band value C_BL.
+
+    V_CS = (K·C_D + C_R)·VDD / (M·(C_BL + C_I) + K·C_D + C_R)
+
+The bitline term of the read energy is M·(C_BL + C_I)·V_CS·VDD, the charge
+that restores C_CS from VDDCS (design review DR3 and DR5). The table below was
+printed by ``python3 -m kimlo.budget`` in the ``make budget`` run of section
+1.2, for balance loads C_I = C_R of 22 and 27 fF, M = 8 and K = 1. Each range
+runs from the least to the greatest data bitline of the two tiles, with all
+eight selected lines at that value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C_D (fF)
+     - V_CS at 22 fF (V)
+     - V_CS at 27 fF (V)
+     - energy at 22 fF (fJ)
+     - energy at 27 fF (fJ)
+   * - tt, 1.8 V
+     - 12.73
+     - 0.193 to 0.196
+     - 0.194 to 0.197
+     - 100.3 to 100.4
+     - 114.7 to 114.8
+   * - ss_cold, 1.62 V
+     - 13.25
+     - 0.174 to 0.176
+     - 0.175 to 0.177
+     - 82.5 to 82.6
+     - 94.1 to 94.3
+   * - ff_hot, 1.98 V
+     - 12.16
+     - 0.213 to 0.216
+     - 0.214 to 0.217
+     - 119.3 to 119.5
+     - 136.7 to 136.9
+
+Of the energy at tt, the bitlines themselves take M·C_BL·V_CS·VDD = 38.2 to
+39.2 fJ (hand product of the figures above), and the rest is the sense-node
+load.
+
+V_CS now moves by at most 3 mV with the position of the selected lines, where
+the first cell let it move from 0.203 to 0.245 V with their contents, and every
+value lies inside the window of 0.15 to 0.30 V. The extracted wiring
+capacitance is the same at every corner, because the kit's high and low
+capacitance corners change only its capacitor devices, so the ss_cold and
+ff_hot figures carry the device corners alone. The rest of the read-energy
+budget is rewritten from measured node charges once the sense amplifier and
+the read path are drawn.
 
 
 3. Sign-off time
 ----------------
 
-The times below were taken on the 8-core development machine for the tile
-alone.
+The times below were taken on the 8-core development machine, each from one
+run of the step alone.
 
 .. list-table::
    :header-rows: 1
@@ -142,17 +266,25 @@ alone.
      - wall time (s)
      - CPU time (s)
    * - ``make build``
-     - 0.4
-     - 0.4
-   * - unit tests
-     - 0.9
-     - 0.9
+     - 0.3
+     - 0.3
+   * - unit tests (174)
+     - 1.1
+     - 1.1
+   * - ``make budget`` on all 8 cores
+     - 34.6
+     - 67.7
+   * - ``make budget`` on cores 0 and 1
+     - 36.2
+     - 67.7
    * - ``signoff run signoff/csrom.toml`` on all 8 cores
-     - 5.6
-     - 8.6
+     - 9.6
+     - 15.9
    * - ``signoff run signoff/csrom.toml`` on cores 0 and 1
-     - 6.0
-     - 7.7
-   * - ``make budget`` (outside CI)
-     - 68
-     - 97
+     - 9.4
+     - 12.5
+
+``make budget`` runs two ngspice decks per corner, one per tile, two at a time.
+Each deck sets up one instance of its tile and ramps its five lines in turn,
+because setting up an instance of 160 transistors costs about 2.8 s while its
+ramp costs about 1.2 s.

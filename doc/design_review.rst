@@ -269,11 +269,13 @@ part that does.
      - open
 
 Two findings are partly covered. For DR5, the C_BL of the array tile, measured
-by a current ramp while the bitline floats, is recorded in ``doc/budget.rst``.
-The ramp into V_IN during evaluate of a read and the ``bl_hand_ratio`` row will
-follow with the read path and the energy bench. For DR8, the core-minutes of the
-sign-off run and the tests are recorded in each closing note from the first
-issue on, and the budget of the whole macro is still open.
+by a current ramp while the bitline floats, is recorded in ``doc/budget.rst``
+at tt, ss_cold and ff_hot, and the bitline energy there counts the sense-node
+load C_I. The ramp into V_IN during evaluate of a read and the
+``bl_hand_ratio`` row will follow with the read path and the energy bench. For
+DR8, the core-minutes of the sign-off run, the tests and the capacitance bench
+are recorded in each closing note and in ``doc/budget.rst`` section 3, and the
+budget of the whole macro is still open.
 
 
 2. Cases from the second review
@@ -323,11 +325,11 @@ does not exist, and the case stands as a row in ``signoff/pending``.
      - not built yet
 
 
-3. Findings of the project
---------------------------
+3. Findings from measurement and from the review of the first landing
+----------------------------------------------------------------------
 
-The finding below came from the first measurement of the array tile and is
-kept with the same columns.
+DR24 came from the first measurement of the array tile, and DR25 to DR28 from
+a review of the first landing. They are kept with the same columns.
 
 .. list-table::
    :header-rows: 1
@@ -339,13 +341,60 @@ kept with the same columns.
      - Fix in the design
      - Covered by
      - Status
-   * - P1
-     - The bitline load is not nearly the same for every data. A bitline of
-       stored 1 measures 6.99 fF against 13.87 fF for stored 0, so V_CS at
-       1.8 V moves from about 0.20 to 0.24 V with the contents of the
-       selected columns (``doc/budget.rst``, section 1.3).
-     - minor
-     - None yet. Both ends lie inside the window at 1.8 V, and the read bench
-       must read both extremes at every corner.
-     - read bench (step 5), ``miss:cbl:all_one_bitline``
+   * - DR24
+     - A stored 1 that leaves out its channel and source drops the gate
+       overlap and gate-edge sidewall from the bitline. A bitline of stored 1
+       measured 6.99 fF against 13.87 fF for stored 0, so V_CS moved by about
+       20 % with the contents of the selected columns.
+     - serious
+     - A stored 1 keeps its transistor, with its source diffusion ended
+       0.25 um past the gate and cut from the VSS contacts, so that it floats.
+       The row pitch grows from 0.55 to 0.69 um. The cell's netlist gives the
+       floating source a net of its own, and the planted fault
+       ``one_source_on_vss`` shows that LVS fails when a 1 is tied to VSS.
+     - ``make budget`` in CI: every line of the tile and of the inverted tile
+       at tt, ss_cold and ff_hot in both bands, within 0.031 % of each other
+       (``doc/budget.rst`` section 1.3)
+     - covered
+   * - DR25
+     - The tile test compared only the number of transistors with the
+       contents. A generator that swaps the two rows of every pair passes
+       every test and LVS, because layout and netlist come from one
+       description.
+     - serious
+     - The array's bits are rebuilt from the transistors of its extracted
+       netlist and compared with the contents file, and a planted row swap
+       must fail that check.
+     - contents check of the whole array (not built yet)
      - open
+   * - DR26
+     - The capacitance bench printed measured over hand but never failed, and
+       CI did not run it, so a cell change that doubles C_BL would leave the
+       budget's figures stale.
+     - serious
+     - ``benches/cbl.py`` exits non-zero when a line differs from its
+       inverted-contents value by more than 2 % or leaves 0.7 to 1.3 of its
+       hand count, and ``make test`` runs it at tt, ss_cold and ff_hot.
+     - ``tests/test_cbl.py`` (each limit just inside and just past), the CI
+       run of ``make test``
+     - covered
+   * - DR27
+     - V_CS and the bitline energy used the dummy's capacitance over 0.05 to
+       0.15 V, while the dummy falls from VDD to V_CS, over which it measures
+       about 12 % less. V_CS was overstated by about 5 %.
+     - serious
+     - ``kimlo.analysis.balanced_v_cs`` takes the dummy's large-signal value
+       apart, and the V_CS and energy figures of ``doc/budget.rst`` are
+       printed by ``kimlo/budget.py`` from the bench's output.
+     - ``tests/test_analysis.py``, ``tests/test_budget.py``, ``make budget``
+     - covered
+   * - DR28
+     - ``.ci/run`` installed pytest and klayout with the system pip, which a
+       fresh Debian or Ubuntu machine refuses as an externally managed
+       environment.
+     - serious
+     - ``.ci/run`` builds a virtual environment in ``.venv``, installing
+       python3-venv by apt where it is missing, and the Makefile takes its
+       Python from it.
+     - CI on a clean clone with an empty HOME
+     - covered

@@ -65,12 +65,13 @@ def ideal_v_cs(groups, dummies, vdd):
     return dummies / (groups + dummies) * vdd
 
 
-def balanced_v_cs(groups, dummies, vdd, c_bl, c_r, c_i):
+def balanced_v_cs(groups, dummies, vdd, c_bl, c_r, c_i, *, c_dummy=None):
     """V_CS in volts with the node capacitances, all in farads.
 
-    c_bl is one bitline, c_r the reference node apart from its dummy bitlines
-    and c_i each sense node apart from its bitline. Equals ideal_v_cs when
-    c_r = dummies·c_i.
+    c_bl is one selected bitline over its rise from VSS, c_dummy one dummy
+    bitline over its fall from VDD (c_bl when not given), c_r the reference
+    node apart from its dummy bitlines and c_i each sense node apart from its
+    bitline. Equals ideal_v_cs when c_dummy = c_bl and c_r = dummies·c_i.
     """
     groups = _count("groups", groups)
     dummies = _count("dummies", dummies)
@@ -78,8 +79,9 @@ def balanced_v_cs(groups, dummies, vdd, c_bl, c_r, c_i):
     c_bl = _positive("c_bl", c_bl)
     c_r = _not_negative("c_r", c_r)
     c_i = _not_negative("c_i", c_i)
+    c_dummy = c_bl if c_dummy is None else _positive("c_dummy", c_dummy)
 
-    reference = dummies * c_bl + c_r
+    reference = dummies * c_dummy + c_r
     total = groups * (c_bl + c_i) + reference
     return reference * vdd / total
 

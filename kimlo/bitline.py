@@ -5,13 +5,13 @@
 from kimlo.cells import rom_cell as rc
 
 # ==============================================================================
-# Unit values (tt, from the kit's nfet_01v8 and diode models and its stack)
+# Unit values (tt, from the kit's nfet_01v8 model card and its stack)
 # ==============================================================================
 
-CJ     = 1.35e-3       # F/m2   n+ to p-well junction, area
+CJ     = 1.34e-3       # F/m2   n+ to p-well junction, area
 MJ     = 0.44
 PB     = 0.729         # V
-CJSW   = 3.67e-11      # F/m    field-edge sidewall
+CJSW   = 3.67e-11      # F/m    field-edge sidewall, bias-independent (mjsws 0.0009)
 CJSWG  = 2.38e-10      # F/m    gate-edge sidewall
 MJSWG  = 0.80
 PBSWG  = 0.956         # V
@@ -26,6 +26,10 @@ MET1_OVER_LI   = 114.2e-18   # F/um2
 MET1_OVER_POLY = 44.81e-18   # F/um2
 LI_AREA        = 36.99e-18   # F/um2
 
+# bitline contact pad of li, and the VSS li lines that each pair crosses
+LI_PAD = (0.36, 0.17)        # um
+VSS_LINES_PER_PAIR = 2
+
 UM = 1e-6
 
 
@@ -36,66 +40,70 @@ def _check_bits(bits):
     return bits
 
 
-def _check_bias(bias):
-    if isinstance(bias, bool) or not isinstance(bias, (int, float)) or not 0 <= bias < 1.8:
-        raise ValueError(f"bias must be a number of volts from 0 to 1.8, got {bias!r}")
-    return float(bias)
+def _check_band(band):
+    try:
+        low, high = band
+    except (TypeError, ValueError):
+        raise ValueError(f"band must be a pair of volts (low, high), got {band!r}") from None
+    for value in (low, high):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1.98:
+            raise ValueError(f"band ends must be numbers of volts from 0 to 1.98, got {band!r}")
+    if not high > low:
+        raise ValueError(f"band must rise from low to high, got {band!r}")
+    return float(low), float(high)
+
+
+def junction_factor(band, built_in, grading):
+    """Large-signal capacitance over a reverse-bias band, per unit of zero-bias value.
+
+    The charge difference across the band over its width, for a junction of
+    C(V) = C0·(1 + V/built_in)^-grading.
+    """
+    low, high = _check_band(band)
+
+    def charge(volts):
+        return built_in / (1 - grading) * ((1 + volts / built_in) ** (1 - grading) - 1)
+
+    return (charge(high) - charge(low)) / (high - low)
 
 
 # ==============================================================================
 # Hand count
 # ==============================================================================
 
-def hand_count(bits, bias=0.1, neighbours=2, space=None):
+def hand_count(bits, band=(0.05, 0.15), neighbours=2, space=None):
     """Capacitance of one bitline in farads, split into its parts.
 
-    bits are the cells on the line from row 0 up, a 0 being a transistor.
-    The junctions are taken at the reverse bias given, the gates at VSS, and
-    the neighbouring bitlines at VSS.
+    bits are the cells on the line from row 0 up. Every bit is a transistor
+    whose drain sits on the line, so the data only has to be valid; a stored
+    1 differs in its source, which the line does not see. Each part is the
+    large-signal value over the band of line voltages, with the gates, the
+    sources and the neighbouring bitlines at VSS.
     """
     bits = _check_bits(bits)
-    bias = _check_bias(bias)
+    band = _check_band(band)
     if isinstance(neighbours, bool) or neighbours not in (0, 1, 2):
         raise ValueError(f"neighbours must be 0, 1 or 2, got {neighbours!r}")
+    pairs = len(bits) // 2
     width = rc.WIDTH_W * UM
-    contact = (rc.REGION - 2 * 0.075) * UM
-    region = rc.REGION * UM
-
-    area = perimeter = 0.0
-    transistors = bits.count(0)
-    for p in range(len(bits) // 2):
-        pair = bits[2 * p:2 * p + 2]
-        present = 2 - sum(pair)
-        if present == 0:
-            area += width * contact
-            perimeter += 2 * (width + contact)
-        elif present == 1:
-            length = (region + contact) / 2
-            area += width * length
-            perimeter += 2 * length + width
-        else:
-            area += width * region
-            perimeter += 2 * region
-
-    area_factor = (1 + bias / PB) ** -MJ
-    gate_factor = (1 + bias / PBSWG) ** -MJSWG
+    drain = rc.DRAIN * UM
     width_effective = width - 2 * WINT
+
     parts = {
-        "junction_area":     CJ * area * area_factor,
-        "junction_sidewall": CJSW * perimeter,
-        "gate_edge":         CJSWG * width * gate_factor * transistors,
-        "overlap":           CGDO * width_effective * transistors,
+        "junction_area":     CJ * width * drain * pairs * junction_factor(band, PB, MJ),
+        "junction_sidewall": CJSW * 2 * drain * pairs,
+        "gate_edge":         CJSWG * width * len(bits) * junction_factor(band, PBSWG, MJSWG),
+        "overlap":           CGDO * width_effective * len(bits),
     }
 
-    length = len(bits) // 2 * rc.HEIGHT
+    length = pairs * rc.HEIGHT
     line = rc.BL_WIDTH
     space = rc.COLUMN - line if space is None else space
-    crossings = len(bits) // 2 * 2
     wire = MET1_AREA * line * length + 2 * MET1_FRINGE * length
     wire += neighbours * MET1_SIDEWALL * length / (space + MET1_OFFSET)
-    wire += MET1_OVER_LI * line * 0.17 * crossings / 2
+    wire += MET1_OVER_LI * line * 0.17 * VSS_LINES_PER_PAIR * pairs
     wire += MET1_OVER_POLY * line * 0.15 * len(bits)
-    wire += LI_AREA * 0.36 * 0.17 * (len(bits) // 2)
+    wire += LI_AREA * LI_PAD[0] * LI_PAD[1] * pairs
     parts["wire"] = wire
     parts["total"] = sum(parts.values())
     return parts

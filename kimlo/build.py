@@ -8,19 +8,20 @@ import sys
 
 from kimlo.cell import new_layout
 
-# cells built standalone, each in a layout of its own
+# cells built standalone, each in a layout of its own: module and function
 CELLS = {
-    "rom_cell":      "kimlo.cells.rom_cell",
-    "dummy_column":  "kimlo.cells.dummy_column",
-    "rom_tile_32x4": "kimlo.cells.rom_tile",
+    "rom_cell":               ("kimlo.cells.rom_cell", "build"),
+    "dummy_column":           ("kimlo.cells.dummy_column", "build"),
+    "rom_tile_32x4":          ("kimlo.cells.rom_tile", "build"),
+    "rom_tile_32x4_inverted": ("kimlo.cells.rom_tile", "build_inverted"),
 }
 
 
 def build(name, folder="build"):
-    module = importlib.import_module(CELLS[name])
-    cell = module.build(new_layout())
+    module, function = CELLS[name]
+    cell = getattr(importlib.import_module(module), function)(new_layout())
     if cell.name != name:
-        raise RuntimeError(f"{CELLS[name]} built {cell.name}, expected {name}")
+        raise RuntimeError(f"{module}.{function} built {cell.name}, expected {name}")
     cell.write(folder)
     return cell
 

@@ -8,6 +8,8 @@ import klayout.db as kdb
 
 from kimlo.tech import DBU, DEVICES, snap
 
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
 
 def new_layout():
     layout = kdb.Layout()
@@ -54,21 +56,18 @@ class Cell:
             raise ValueError(f"{self.name}: unknown direction {value!r} for {port}")
         self.directions[port] = value
 
-    def device(self, kind, drain, gate, source, body, w, l):
+    def device(self, kind, drain, gate, source, body, w, l, junctions):
+        """A MOS device; junctions holds ad, as, pd and ps in um2 and um."""
+        if set(junctions) != set(JUNCTIONS):
+            raise ValueError(f"{self.name}: junctions need exactly {' '.join(JUNCTIONS)}, got {junctions!r}")
+        if any(not junctions[key] > 0 for key in JUNCTIONS):
+            raise ValueError(f"{self.name}: junction values must be positive, got {junctions!r}")
         self.count += 1
         model = DEVICES[kind]
+        geometry = " ".join(f"{key}={junctions[key]:g}" for key in JUNCTIONS)
         self.lines.append(
             f"XM{self.count} {drain} {gate} {source} {body} {model} "
-            f"w={snap(w):g} l={snap(l):g}")
-
-    def diode(self, anode, cathode, w, l):
-        """An n+ to p-well junction diode of w by l um."""
-        self.count += 1
-        area = w * l
-        perimeter = 2 * (w + l)
-        self.lines.append(
-            f"XD{self.count} {anode} {cathode} sky130_fd_pr__diode_pw2nd_05v5 "
-            f"area={area:.6g} perim={perimeter:.6g}")
+            f"w={snap(w):g} l={snap(l):g} {geometry}")
 
     def place(self, child, x, y, nets, mirror=False):
         """Instance a child cell at (x, y) and connect its ports by name."""

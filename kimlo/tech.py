@@ -20,7 +20,6 @@ LAYERS = {
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
     "npc":    (95, 20),
-    "diode":  (81, 23),
 }
 
 # label and pin purposes of the routing layers

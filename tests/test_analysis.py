@@ -55,6 +55,44 @@ def test_balanced_without_extras():
     assert balanced_v_cs(8, 1, 1.8, 20 * FF, 0, 0) == pytest.approx(0.200)
 
 # ==============================================================================
+# Dummy capacitance
+# ==============================================================================
+
+
+@pytest.mark.parametrize("groups, dummies, vdd, c_bl, c_r, c_i", [
+    (8,  1, 1.8, 13.87 * FF, 22 * FF, 22 * FF),
+    (32, 4, 2.5, 50 * FF,    3 * FF,  7 * FF),
+])
+def test_dummy_equal_to_bitline(groups, dummies, vdd, c_bl, c_r, c_i):
+    common = balanced_v_cs(groups, dummies, vdd, c_bl, c_r, c_i)
+    assert balanced_v_cs(groups, dummies, vdd, c_bl, c_r, c_i, c_dummy=c_bl) == common
+
+
+@pytest.mark.parametrize("groups, dummies, vdd, c_bl, c_dummy, c_r, c_i, v_cs", [
+    (8, 1, 1.8, 10 * FF, 12.5 * FF, 22 * FF, 22 * FF, 34.5 * 1.8 / 290.5),
+    (4, 2, 1.0, 10 * FF, 20 * FF,   5 * FF,  2 * FF,  45 / 93),
+    (4, 2, 1.0, 20 * FF, 10 * FF,   5 * FF,  2 * FF,  25 / 113),
+])
+def test_dummy_hand_case(groups, dummies, vdd, c_bl, c_dummy, c_r, c_i, v_cs):
+    result = balanced_v_cs(groups, dummies, vdd, c_bl, c_r, c_i, c_dummy=c_dummy)
+    assert result == pytest.approx(v_cs)
+
+
+def test_smaller_dummy_lowers_v_cs():
+    arguments = dict(groups=8, dummies=1, vdd=1.8, c_bl=14.48 * FF, c_r=22 * FF, c_i=22 * FF)
+    common = balanced_v_cs(**arguments)
+    assert balanced_v_cs(**arguments, c_dummy=12.52 * FF) < common
+    assert balanced_v_cs(**arguments, c_dummy=16.0 * FF) > common
+    assert 0 < balanced_v_cs(**arguments, c_dummy=1e-21) < common
+
+
+@pytest.mark.parametrize("c_dummy", [0, 0.0, -1e-21, -20 * FF, "abc", "14e-15",
+                                     math.nan, math.inf, True, False])
+def test_bad_dummy(c_dummy):
+    with pytest.raises((TypeError, ValueError)):
+        balanced_v_cs(8, 1, 1.8, 20 * FF, 22 * FF, 22 * FF, c_dummy=c_dummy)
+
+# ==============================================================================
 # Window
 # ==============================================================================
 

@@ -5,32 +5,36 @@
 import pytest
 
 from kimlo import bitline as b
+from kimlo.cells import rom_cell as rc
 
 
 def test_all_zero_parts():
     parts = b.hand_count([0] * 32)
-    factor = (1 + 0.1 / b.PB) ** -b.MJ
-    assert parts["junction_area"] == pytest.approx(16 * 0.42e-6 * 0.40e-6 * b.CJ * factor)
+    factor = b.junction_factor((0.05, 0.15), b.PB, b.MJ)
+    assert parts["junction_area"] == pytest.approx(16 * 0.42e-6 * rc.DRAIN * 1e-6 * b.CJ * factor)
     assert parts["overlap"] == pytest.approx(32 * b.CGDO * (0.42e-6 - 2 * b.WINT))
-    assert 12e-15 < parts["total"] < 16e-15
+    assert 10e-15 < parts["total"] < 17e-15
 
 
-def test_all_one_has_no_gate_parts():
-    parts = b.hand_count([1] * 32)
-    assert parts["gate_edge"] == 0 and parts["overlap"] == 0
-    assert parts["junction_area"] == pytest.approx(16 * 0.42e-6 * 0.25e-6 * b.CJ * (1 + 0.1 / b.PB) ** -b.MJ)
-
-
-def test_order_of_data():
+def test_data_does_not_change_the_count():
     zeros = b.hand_count([0] * 32)["total"]
-    ones = b.hand_count([1] * 32)["total"]
-    mixed = b.hand_count([0, 1] * 16)["total"]
-    assert ones < mixed < zeros
-    assert b.hand_count([1, 0] * 16)["total"] == pytest.approx(mixed)
+    assert b.hand_count([1] * 32)["total"] == pytest.approx(zeros)
+    assert b.hand_count([0, 1] * 16)["total"] == pytest.approx(zeros)
 
 
-def test_reverse_bias_lowers_junctions():
-    assert b.hand_count([0] * 32, bias=1.0)["total"] < b.hand_count([0] * 32, bias=0.0)["total"]
+def test_junction_factor_small_band_is_the_small_signal_value():
+    assert b.junction_factor((0.099, 0.101), b.PB, b.MJ) == pytest.approx((1 + 0.1 / b.PB) ** -b.MJ, rel=1e-6)
+
+
+def test_junction_factor_of_a_linear_capacitor_is_one():
+    assert b.junction_factor((0.2, 1.8), 0.7, 1e-12) == pytest.approx(1.0)
+
+
+def test_wide_band_is_smaller():
+    share = b.hand_count([0] * 32, band=(0.05, 0.15))
+    dummy = b.hand_count([0] * 32, band=(0.2, 1.8))
+    assert dummy["total"] < share["total"]
+    assert dummy["overlap"] == share["overlap"] and dummy["wire"] == share["wire"]
 
 
 @pytest.mark.parametrize("bits", [[], [0] * 31, [0, 2] * 16, "01" * 16])
@@ -39,10 +43,12 @@ def test_bad_bits(bits):
         b.hand_count(bits)
 
 
-@pytest.mark.parametrize("bias", [-0.01, 1.8, "0.1", None, True, float("nan")])
-def test_bad_bias(bias):
+@pytest.mark.parametrize("band", [(0.15, 0.05), (0.1, 0.1), (-0.01, 0.15), (0.05, 1.99),
+                                  (0.05,), 0.1, ("0.05", 0.15), (None, 0.15), (True, 0.15),
+                                  (float("nan"), 0.15)])
+def test_bad_band(band):
     with pytest.raises(ValueError):
-        b.hand_count([0] * 32, bias=bias)
+        b.hand_count([0] * 32, band=band)
 
 
 def test_bad_neighbours():

@@ -83,10 +83,32 @@ def test_direction_checked():
 
 def test_cell_pair_netlist():
     layout = new_layout()
-    assert "XM" not in rc.rom_cell(layout, (1, 1)).subckt()
+    text = rc.rom_cell(layout, (1, 1)).subckt()
+    assert "BL WL0 S0 VSS sky130_fd_pr__nfet_01v8" in text
+    assert "BL WL1 S1 VSS sky130_fd_pr__nfet_01v8" in text
     text = rc.rom_cell(layout, (1, 0)).subckt()
-    assert "BL WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in text
-    assert "WL0 VSS" not in text
+    assert "BL WL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1113 pd=0.7 ps=1.37" in text
+    assert "BL WL0 S0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.105 pd=0.7 ps=1.34" in text
+
+
+def test_pitch_is_the_rule_sum():
+    assert rc.DRAIN == pytest.approx(0.28)
+    assert rc.VSS_GAP == pytest.approx(0.265 + 0.265 + 0.27)
+    assert rc.ROW == pytest.approx(0.69)
+    assert rc.vss_centre(0) + 0.085 + 0.055 == pytest.approx(rc.gate_span(0)[0])
+    assert rc.vss_centre(1) - 0.085 - 0.055 == pytest.approx(rc.gate_span(1)[1])
+
+
+@pytest.mark.parametrize("junctions", [
+    {"ad": 0.1, "as": 0.1, "pd": 1.0},
+    {"ad": 0.1, "as": 0.1, "pd": 1.0, "ps": 1.0, "nrd": 1},
+    {"ad": 0.1, "as": 0.0, "pd": 1.0, "ps": 1.0},
+    {"ad": 0.1, "as": 0.1, "pd": -1.0, "ps": 1.0},
+])
+def test_device_junctions_checked(junctions):
+    cell = Cell(new_layout(), "device", ["D"])
+    with pytest.raises(ValueError):
+        cell.device("n", "D", "G", "S", "B", 0.42, 0.15, junctions)
 
 
 def test_cell_bad_data():
@@ -122,20 +144,47 @@ def test_tile_wrong_row_count():
 def tile(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
     build("rom_tile_32x4", folder)
+    build("rom_tile_32x4_inverted", folder)
     return folder
 
 
-def test_tile_devices_follow_contents(tile):
-    words = read_hex(ROOT / "rom" / "tile_32x4.hex", 32, 4)
-    text = (tile / "spice" / "rom_tile_32x4.spice").read_text()
-    zeros = sum(1 - bit(word, j) for word in words for j in range(4))
-    per_pair = {name: text.split(f".subckt {name} ")[1].split(".ends")[0].count("XM")
-                for name in ("rom_cell_00", "rom_cell_01", "rom_cell_10", "rom_cell_11")}
-    placed = 0
-    for line in text.split(".subckt rom_tile_32x4")[1].splitlines():
-        name = line.split()[-1] if line.startswith("X") else ""
-        placed += per_pair.get(name, 0)
-    assert placed == zeros
+def devices_by_line(text, cell):
+    """Count of (bitline, source is VSS) over every device placed in a tile."""
+    blocks = {}
+    for block in text.split(".subckt ")[1:]:
+        header, *lines = block.splitlines()
+        name, *ports = header.split()
+        blocks[name] = (ports, [line.split() for line in lines if line.startswith("X")])
+    counts = {}
+    for fields in blocks[cell][1]:
+        child = fields[-1]
+        if not child.startswith("rom_cell_"):
+            continue
+        ports, devices = blocks[child]
+        nets = dict(zip(ports, fields[1:-1]))
+        for device in devices:
+            key = (nets[device[1]], device[3] == "VSS")
+            counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+@pytest.mark.parametrize("cell, mask", [("rom_tile_32x4", 0), ("rom_tile_32x4_inverted", 0xF)])
+def test_tile_devices_follow_contents(tile, cell, mask):
+    words = [word ^ mask for word in read_hex(ROOT / "rom" / "tile_32x4.hex", 32, 4)]
+    counts = devices_by_line((tile / "spice" / f"{cell}.spice").read_text(), cell)
+    for j in range(4):
+        zeros = sum(1 - bit(word, j) for word in words)
+        assert counts.get((f"BL{j}", True), 0) == zeros
+        assert counts.get((f"BL{j}", False), 0) == 32 - zeros
+
+
+def test_every_pair_diffusion_stands_alone(tile):
+    layout = kdb.Layout()
+    layout.read(str(tile / "gds" / "rom_tile_32x4.gds"))
+    top = layout.top_cell()
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
+    assert diff.count() == 5 * 16
+    assert diff.space_check(int(0.27 / layout.dbu)).is_empty()
 
 
 def test_tile_ports_labelled_on_met1(tile):

@@ -5,11 +5,11 @@
 from kimlo import draw
 from kimlo.cell import Cell
 from kimlo.cells import rom_cell as rc
-from kimlo.tech import RULES
+from kimlo.tech import RULES, snap
 
 R = RULES
 
-# licon of the gate contact, measured from the right edge of the last column
+# gate contact column, measured from the right edge of the last column
 CONTACT_X = 0.17
 STRIP_LEFT = -0.005
 STRIP_RIGHT = 0.345
@@ -19,8 +19,9 @@ MET1_HALF = 0.145
 def dummy_column(layout, rows=32, columns=1, name="dummy_column"):
     """K bitlines of cells that all store 0, with every gate tied to VSS.
 
-    The gates end at the right in poly contacts under an li, mcon and met1
-    strip that carries VSS. Ports are BLD0 to BLD(K-1) and VSS.
+    The gates of each pair meet in a poly bar at the right, which carries one
+    poly contact under an li, mcon and met1 strip that carries VSS. Ports are
+    BLD0 to BLD(K-1) and VSS.
     """
     if rows % 2 or rows <= 0:
         raise ValueError(f"dummy_column needs an even row count, got {rows}")
@@ -37,22 +38,21 @@ def dummy_column(layout, rows=32, columns=1, name="dummy_column"):
             nets = {"BL": f"BLD{k}", "WL0": "VSS", "WL1": "VSS", "VSS": "VSS"}
             cell.place(pair, k * rc.COLUMN, p * rc.HEIGHT, nets)
 
-    # gate contacts
+    # gate contacts, one per pair between its two gates
+    bar = R["licon_size"] / 2 + R["licon_poly_enclosure2"]
     for p in range(rows // 2):
-        for row in (0, 1):
-            y = p * rc.HEIGHT + rc.gate_centre(row)
-            bottom, top = (p * rc.HEIGHT + edge for edge in rc.gate_span(row))
-            draw.rect(c, "poly", right - 0.01, bottom, xc, top)
-            draw.poly_contact(c, xc, y, wide="x")
+        base = p * rc.HEIGHT
+        bottom, top = base + rc.gate_span(0)[0], base + rc.gate_span(1)[1]
+        draw.rect(c, "poly", right - 0.01, bottom, xc + bar, top)
+        draw.poly_contact(c, xc, snap(base + rc.HEIGHT / 2), wide="x")
 
     # VSS strip
-    contact = R["licon_size"] / 2 + R["licon_diff_enclosure"]
-    draw.rect(c, "li", right + STRIP_LEFT, -R["li_width"] / 2,
-              right + STRIP_RIGHT, height + R["li_width"] / 2)
-    draw.rect(c, "met1", xc - MET1_HALF, -contact, xc + MET1_HALF, height + contact)
+    reach = R["licon_size"] / 2 + R["licon_diff_enclosure"]
+    draw.rect(c, "li", right + STRIP_LEFT, 0, right + STRIP_RIGHT, height)
+    draw.rect(c, "met1", xc - MET1_HALF, -reach, xc + MET1_HALF, height + reach)
     draw.mcon_column(c, xc, 0, height)
     npc = R["licon_size"] / 2 + R["npc_licon_enclosure"]
-    draw.rect(c, "npc", xc - npc, rc.gate_span(0)[0] - 0.1, xc + npc, height - rc.REGION / 2 + 0.1)
+    draw.rect(c, "npc", xc - npc, rc.HEIGHT / 2 - npc, xc + npc, height - rc.HEIGHT / 2 + npc)
     return cell
 
 

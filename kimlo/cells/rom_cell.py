@@ -9,13 +9,25 @@ from kimlo.tech import MIN_L, MIN_W, RULES, snap
 R = RULES
 
 # ==============================================================================
-# Pitch
+# Pitch (um)
 # ==============================================================================
 
-# Each source and drain region is wide enough that a cell left out can end
-# its diffusion past the centred licon and still clear the next gate.
-REGION = snap(2 * (R["licon_size"] / 2 + R["licon_diff_enclosure"] + R["poly_diff_space"]))
-ROW = snap(REGION + MIN_L)
+# drain between the two gates of a pair, one contact with its gate spacing
+DRAIN = snap(2 * R["licon_gate_space"] + R["licon_size"])
+
+# source of a stored 0, from its gate to the far edge of its VSS contact
+SOURCE_ZERO = snap(R["licon_gate_space"] + R["licon_size"] + R["licon_diff_enclosure"])
+
+# source of a stored 1, the shortest diffusion past a gate
+SOURCE_ONE = snap(R["diff_past_poly"])
+
+# Gate to gate across a pair boundary. Each row draws its own source, so the
+# two sources must clear each other by the diffusion spacing for every pair
+# of neighbours; two stored 0 set the sum.
+VSS_GAP = snap(max(2 * SOURCE_ZERO, SOURCE_ZERO + SOURCE_ONE, 2 * SOURCE_ONE)
+               + R["difftap_space"])
+
+ROW = snap(MIN_L + DRAIN / 2 + VSS_GAP / 2)
 HEIGHT = snap(2 * ROW)
 COLUMN = 0.72
 WIDTH_W = MIN_W
@@ -25,7 +37,7 @@ BL_WIDTH = 0.26
 
 def gate_span(row):
     """Bottom and top of the gate of a row (0 or 1) in pair coordinates."""
-    bottom = REGION / 2 + row * ROW
+    bottom = VSS_GAP / 2 + row * (MIN_L + DRAIN)
     return snap(bottom), snap(bottom + MIN_L)
 
 
@@ -34,15 +46,48 @@ def gate_centre(row):
     return snap((bottom + top) / 2)
 
 
+def vss_centre(row):
+    """Centre of the VSS contact of a stored 0 in a row, in pair coordinates."""
+    offset = R["licon_gate_space"] + R["licon_size"] / 2
+    if row == 0:
+        return snap(gate_span(0)[0] - offset)
+    return snap(gate_span(1)[1] + offset)
+
+
+def source_length(bit):
+    return SOURCE_ZERO if bit == 0 else SOURCE_ONE
+
+
+def junctions(bit):
+    """ad, as, pd and ps in um and um2 of one device, as Magic splits them.
+
+    The drain is shared by the two devices of the pair, so each takes half of
+    its area and of its whole perimeter, gate edges included.
+    """
+    source = source_length(bit)
+    return {
+        "ad": round(WIDTH_W * DRAIN / 2, 6),
+        "as": round(WIDTH_W * source, 6),
+        "pd": round(DRAIN + WIDTH_W, 6),
+        "ps": round(2 * (source + WIDTH_W), 6),
+    }
+
+
 def name_of(data):
     return f"rom_cell_{data[0]}{data[1]}"
 
 
-def rom_cell(layout, data=(0, 1), name=None):
-    """A cell pair on one bitline. data[i] is the bit of row i; a 0 is a transistor.
+# ==============================================================================
+# Cell pair
+# ==============================================================================
 
-    The pair spans x 0 to COLUMN and y 0 to HEIGHT. Its VSS contacts sit on
-    the lower and upper edges and are shared with the pair that abuts there.
+def rom_cell(layout, data=(0, 1), name=None):
+    """A cell pair on one bitline. data[i] is the bit of row i.
+
+    Every bit is a transistor with its drain on the shared bitline contact.
+    A 0 has its source on a VSS contact, and a 1 ends its source diffusion
+    past the gate, so that it floats on a net of its own. The pair spans x 0
+    to COLUMN and y 0 to HEIGHT and abuts its neighbours on every side.
     """
     if any(bit not in (0, 1) for bit in data) or len(data) != 2:
         raise ValueError(f"rom_cell data must be two bits, got {data!r}")
@@ -50,26 +95,18 @@ def rom_cell(layout, data=(0, 1), name=None):
     c = cell.cell
     xc = COLUMN / 2
     half_w = WIDTH_W / 2
-    contact = R["licon_size"] / 2 + R["licon_diff_enclosure"]
     drain_y = HEIGHT / 2
 
     # diffusion
-    draw.rect(c, "diff", xc - half_w, drain_y - contact, xc + half_w, drain_y + contact)
-    if data[0] == 0:
-        draw.rect(c, "diff", xc - half_w, -contact, xc + half_w, drain_y)
-        draw.square(c, "licon", xc, 0, R["licon_size"])
-    if data[1] == 0:
-        draw.rect(c, "diff", xc - half_w, drain_y, xc + half_w, HEIGHT + contact)
-        draw.square(c, "licon", xc, HEIGHT, R["licon_size"])
-    if data == (1, 1):
-        draw.rect(c, "diode", xc - half_w, drain_y - contact, xc + half_w, drain_y + contact)
-    grow = R["implant_enclosure"]
-    draw.rect(c, "nsdm", 0, -contact - grow, COLUMN, HEIGHT + contact + grow)
+    bottom = gate_span(0)[0] - source_length(data[0])
+    top = gate_span(1)[1] + source_length(data[1])
+    draw.rect(c, "diff", xc - half_w, bottom, xc + half_w, top)
+    draw.rect(c, "nsdm", 0, 0, COLUMN, HEIGHT)
 
     # word lines
     for row in (0, 1):
-        bottom, top = gate_span(row)
-        draw.rect(c, "poly", 0, bottom, COLUMN, top)
+        low, high = gate_span(row)
+        draw.rect(c, "poly", 0, low, COLUMN, high)
 
     # bitline contact
     draw.square(c, "licon", xc, drain_y, R["licon_size"])
@@ -78,15 +115,17 @@ def rom_cell(layout, data=(0, 1), name=None):
     draw.square(c, "mcon", xc, drain_y, R["mcon_size"])
     draw.rect(c, "met1", xc - BL_WIDTH / 2, 0, xc + BL_WIDTH / 2, HEIGHT)
 
-    # VSS lines
-    for y in (0, HEIGHT):
-        draw.rect(c, "li", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
-
+    # VSS lines and the contacts of stored 0
     for row, bit in enumerate(data):
+        y = vss_centre(row)
+        draw.rect(c, "li", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
         if bit == 0:
-            cell.device("n", "BL", f"WL{row}", "VSS", "VSS", MIN_W, MIN_L)
-    if data == (1, 1):
-        cell.diode("VSS", "BL", WIDTH_W, 2 * contact)
+            draw.square(c, "licon", xc, y, R["licon_size"])
+
+    # devices
+    for row, bit in enumerate(data):
+        source = "VSS" if bit == 0 else f"S{row}"
+        cell.device("n", "BL", f"WL{row}", source, "VSS", WIDTH_W, MIN_L, junctions(bit))
     return cell
 
 

@@ -19,8 +19,9 @@ ROOT = Path(__file__).resolve().parents[2]
 # Placement (um)
 # ==============================================================================
 
-# word-line contact centre, left of the first column
-WL_CONTACT_X = -0.34
+# word-line contact centres left of the first column, staggered by row of a
+# pair because the two gates of a pair lie closer than two poly pads allow
+WL_CONTACT_X = (-0.34, -0.88)
 # poly gap between the last array column and the dummy column
 DUMMY_GAP = 0.24
 # tap run beside the dummy column's VSS strip
@@ -59,31 +60,31 @@ def rom_tile(layout, data, rows=32, columns=4, name=None):
     cell.place(dummy, dummy_x, 0, {"BLD0": "BLD", "VSS": "VSS"})
 
     # implant over the gap, VSS lines across it
-    contact = R["licon_size"] / 2 + R["licon_diff_enclosure"]
-    grow = R["implant_enclosure"]
-    draw.rect(c, "nsdm", 0, -contact - grow, dummy_x + rc.COLUMN, height + contact + grow)
-    for p in range(rows // 2 + 1):
-        y = p * rc.HEIGHT
-        draw.rect(c, "li", 0, y - R["li_width"] / 2, dummy_x, y + R["li_width"] / 2)
+    draw.rect(c, "nsdm", 0, 0, dummy_x + rc.COLUMN, height)
+    for p in range(rows // 2):
+        for row in (0, 1):
+            y = p * rc.HEIGHT + rc.vss_centre(row)
+            draw.rect(c, "li", columns * rc.COLUMN - 0.01, y - R["li_width"] / 2,
+                      dummy_x + 0.01, y + R["li_width"] / 2)
 
     # word-line contacts
     npc = R["licon_size"] / 2 + R["npc_licon_enclosure"]
     for r in range(rows):
         p, row = divmod(r, 2)
+        x = WL_CONTACT_X[row]
         y = p * rc.HEIGHT + rc.gate_centre(row)
         bottom, top = (p * rc.HEIGHT + edge for edge in rc.gate_span(row))
-        draw.rect(c, "poly", WL_CONTACT_X, bottom, 0.01, top)
-        draw.poly_contact(c, WL_CONTACT_X, y, wide="x")
-        box = draw.li_to_met1(c, WL_CONTACT_X, y, wide="x")
+        draw.rect(c, "poly", x, bottom, 0.01, top)
+        draw.poly_contact(c, x, y, wide="x")
+        box = draw.li_to_met1(c, x, y, wide="x")
         draw.pin(c, "met1", f"WL{r}", box.left, box.bottom, box.right, box.top)
-    draw.rect(c, "npc", WL_CONTACT_X - npc, rc.gate_span(0)[0] - 0.1,
-              WL_CONTACT_X + npc, height - rc.REGION / 2 + 0.1)
+    draw.rect(c, "npc", min(WL_CONTACT_X) - npc, rc.gate_centre(0) - npc,
+              max(WL_CONTACT_X) + npc, height - rc.HEIGHT + rc.gate_centre(1) + npc)
 
     # p-tap run and VSS
     tap_left = snap(dummy_x + rc.COLUMN + TAP_LEFT)
-    draw.tap_strip(c, "p", tap_left, -contact, tap_left + TAP_WIDTH, height + contact)
-    draw.rect(c, "li", dummy_x + rc.COLUMN, -R["li_width"] / 2,
-              tap_left + TAP_WIDTH / 2 + R["li_width"] / 2, height + R["li_width"] / 2)
+    draw.tap_strip(c, "p", tap_left, 0, tap_left + TAP_WIDTH, height)
+    draw.rect(c, "li", dummy_x + rc.COLUMN, 0, tap_left + TAP_WIDTH / 2 + R["li_width"] / 2, height)
 
     # ports
     vss_x = dummy_x + rc.COLUMN + dc.CONTACT_X
@@ -96,6 +97,15 @@ def rom_tile(layout, data, rows=32, columns=4, name=None):
     return cell
 
 
+def contents():
+    return read_hex(ROOT / "rom" / "tile_32x4.hex", 32, 4)
+
+
 def build(layout):
-    data = read_hex(ROOT / "rom" / "tile_32x4.hex", 32, 4)
-    return rom_tile(layout, data, 32, 4, "rom_tile_32x4")
+    return rom_tile(layout, contents(), 32, 4, "rom_tile_32x4")
+
+
+def build_inverted(layout):
+    """The tile with every bit inverted, for the bitline-load comparison."""
+    data = [word ^ 0xF for word in contents()]
+    return rom_tile(layout, data, 32, 4, "rom_tile_32x4_inverted")

@@ -8,15 +8,16 @@ The cells drawn so far are listed below. Everything not yet built or met is list
 
 | cell | contents | sign-off |
 |---|---|---|
-| rom_cell | diffusion-programmed NOR cell pair on one bitline | inside rom_tile_32x4 |
+| rom_cell | diffusion-programmed NOR cell pair on one bitline, a transistor for every bit, the source of a stored 1 left floating | inside rom_tile_32x4 |
 | dummy_column | all-zero dummy bitline with its gates tied to VSS | inside rom_tile_32x4 |
 | rom_tile_32x4 | 32 rows by 4 bitlines and one dummy bitline, programmed from `rom/tile_32x4.hex`, with a p-tap run | DRC, LVS, extraction |
+| rom_tile_32x4_inverted | the same tile with every bit inverted, for the comparison of bitline loads | DRC, LVS, extraction |
 
 The measured bitline capacitance and the budget are in `doc/budget.rst`, and the design-review findings in `doc/design_review.rst`.
 
 ## 2. Tools
 
-The build needs Python 3.10 or newer with the `klayout` module, ngspice, Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. Sign-off needs the `signoff` command, which judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the pending list, and a row of `signoff/pending` stays open until its check passes.
+The build needs Python 3.11 or newer with the `klayout` module, ngspice, Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. Sign-off needs the `signoff` command, which judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the pending list, and a row of `signoff/pending` stays open until its check passes.
 
 ## 3. Commands
 
@@ -25,6 +26,6 @@ The two commands below build the cells and test them.
 | command | action |
 |---|---|
 | `make` | writes every GDS, netlist and pin list into `build/` |
-| `make test` | runs the unit tests and `signoff run signoff/csrom.toml` |
+| `make test` | runs `make budget`, the unit tests and `signoff run signoff/csrom.toml` |
 
-`make budget` extracts the array tile and measures its bitline capacitance by a current ramp in ngspice (about one minute). `.ci/run` installs what CI uses and runs `make test`.
+`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `.ci/run` installs what CI uses into a virtual environment in `.venv` and runs `make test`.
