@@ -190,8 +190,8 @@ A small-signal AC run at tt on the same two extractions (each line biased at
 0.1 V, 1 MHz, every other line and word line at VSS) gave 13.52, 14.06, 14.06,
 13.78 and 14.42 fF for BL0, BL1, BL2, BL3 and BLD of the tile, and 13.53,
 14.06, 14.07, 13.78 and 14.42 fF for the inverted tile. Both lie within 0.2 %
-of the ramp. The AC deck was run once by hand outside the repository and is
-not part of CI.
+of the ramp. The AC deck was run once from a scratch folder and is not part of
+CI.
 
 
 2. Sharing voltage and bitline energy
