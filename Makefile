@@ -5,7 +5,7 @@
 PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG  := signoff/csrom.toml
 TILE    := rom_tile_32x4
-TILES   := build/extracted/$(TILE).spice build/extracted/$(TILE)_inverted.spice
+NETLIST := build/extracted/$(TILE).spice build/extracted/$(TILE)_inverted.spice
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build test extract cbl budget clean
@@ -27,7 +27,7 @@ extract: build
 	signoff extract $(CONFIG) $(TILE) $(TILE)_inverted
 
 cbl: extract
-	$(PYTHON) benches/cbl.py $(TILES) --out build/cbl $(addprefix --corner ,$(CORNERS))
+	$(PYTHON) benches/cbl.py $(NETLIST) --out build/cbl $(addprefix --corner ,$(CORNERS))
 
 budget: cbl
 	$(PYTHON) -m kimlo.budget $(addsuffix .txt,$(addprefix build/cbl/,$(CORNERS)))

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from kimlo.cells import rom_cell as rc
+from kimlo.tech import MIN_L, RULES
 
 # ==============================================================================
 # Unit values (tt, from the kit's nfet_01v8 model card and its stack)
@@ -25,10 +26,6 @@ MET1_OFFSET    = 0.25        # um
 MET1_OVER_LI   = 114.2e-18   # F/um2
 MET1_OVER_POLY = 44.81e-18   # F/um2
 LI_AREA        = 36.99e-18   # F/um2
-
-# bitline contact pad of li, and the VSS li lines that each pair crosses
-LI_PAD = (0.36, 0.17)        # um
-VSS_LINES_PER_PAIR = 2
 
 UM = 1e-6
 
@@ -101,9 +98,9 @@ def hand_count(bits, band=(0.05, 0.15), neighbours=2, space=None):
     space = rc.COLUMN - line if space is None else space
     wire = MET1_AREA * line * length + 2 * MET1_FRINGE * length
     wire += neighbours * MET1_SIDEWALL * length / (space + MET1_OFFSET)
-    wire += MET1_OVER_LI * line * 0.17 * VSS_LINES_PER_PAIR * pairs
-    wire += MET1_OVER_POLY * line * 0.15 * len(bits)
-    wire += LI_AREA * LI_PAD[0] * LI_PAD[1] * pairs
+    wire += MET1_OVER_LI * line * RULES["li_width"] * len(bits)
+    wire += MET1_OVER_POLY * line * MIN_L * len(bits)
+    wire += LI_AREA * rc.DRAIN_PAD[0] * rc.DRAIN_PAD[1] * pairs
     parts["wire"] = wire
     parts["total"] = sum(parts.values())
     return parts

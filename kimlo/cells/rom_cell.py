@@ -13,7 +13,7 @@ R = RULES
 # ==============================================================================
 
 # drain between the two gates of a pair, one contact with its gate spacing
-DRAIN = snap(2 * R["licon_gate_space"] + R["licon_size"])
+DRAIN = draw.source_drain_length()
 
 # source of a stored 0, from its gate to the far edge of its VSS contact
 SOURCE_ZERO = snap(R["licon_gate_space"] + R["licon_size"] + R["licon_diff_enclosure"])
@@ -33,6 +33,9 @@ COLUMN = 0.72
 WIDTH_W = MIN_W
 
 BL_WIDTH = 0.26
+
+# li pad of the bitline contact
+DRAIN_PAD = (0.36, R["li_width"])
 
 
 def gate_span(row):
@@ -110,8 +113,8 @@ def rom_cell(layout, data=(0, 1), name=None):
 
     # bitline contact
     draw.square(c, "licon", xc, drain_y, R["licon_size"])
-    pad = 0.18
-    draw.rect(c, "li", xc - pad, drain_y - R["li_width"] / 2, xc + pad, drain_y + R["li_width"] / 2)
+    pad_x, pad_y = DRAIN_PAD[0] / 2, DRAIN_PAD[1] / 2
+    draw.rect(c, "li", xc - pad_x, drain_y - pad_y, xc + pad_x, drain_y + pad_y)
     draw.square(c, "mcon", xc, drain_y, R["mcon_size"])
     draw.rect(c, "met1", xc - BL_WIDTH / 2, 0, xc + BL_WIDTH / 2, HEIGHT)
 
