@@ -6,9 +6,11 @@ PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CONFIG  := signoff/csrom.toml
 TILE    := rom_tile_32x4
 NETLIST := build/extracted/$(TILE).spice build/extracted/$(TILE)_inverted.spice
+ARRAY   := rom_array_32x32
+CONTENTS ?= rom/csrom_32x32.hex
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build test extract cbl budget clean
+.PHONY: all build test extract cbl budget extract-array contents cbl-array clean
 
 all: build
 
@@ -17,7 +19,7 @@ all: build
 # ==============================================================================
 
 build:
-	$(PYTHON) -m kimlo.build
+	$(PYTHON) -m kimlo.build --contents $(CONTENTS)
 
 # ==============================================================================
 # Bitline capacitance of the tile and its inverse, and the budget from it
@@ -33,10 +35,25 @@ budget: cbl
 	$(PYTHON) -m kimlo.budget $(addsuffix .txt,$(addprefix build/cbl/,$(CORNERS)))
 
 # ==============================================================================
+# The array's contents rebuilt from its extracted netlist
+# ==============================================================================
+
+extract-array: build
+	signoff extract $(CONFIG) $(ARRAY)
+
+contents: extract-array
+	$(PYTHON) rules/array_contents.py build/extracted/$(ARRAY).spice $(CONTENTS)
+
+# first, interior and last line of a group, and the dummy, at tt (not in CI)
+cbl-array: extract-array
+	$(PYTHON) benches/cbl.py --array build/extracted/$(ARRAY).spice --out build/cbl --corner tt \
+		--line BL12 --line BL13 --line BL15 --line BL31 --line BLD
+
+# ==============================================================================
 # Test and sign-off
 # ==============================================================================
 
-test: budget
+test: budget contents
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# cbl.py    bitline capacitance of both array tiles by current ramp
+# cbl.py    bitline capacitance of tiles and arrays by current ramp
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -76,7 +76,7 @@ def bands(vdd):
 # Inputs
 # ==============================================================================
 
-def read_subcircuit(path):
+def read_subcircuit(path, lines=LINES):
     """Name and ports of the only subcircuit in a netlist file."""
     try:
         text = Path(path).read_text()
@@ -87,7 +87,7 @@ def read_subcircuit(path):
     if len(headers) != 1:
         raise BenchError(f"{path}: {len(headers)} subcircuits, expected exactly 1")
     name, *ports = headers[0].split()
-    missing = [line for line in LINES if line not in (port.upper() for port in ports)]
+    missing = [line for line in lines if line not in (port.upper() for port in ports)]
     if missing:
         raise BenchError(f"{path}: subcircuit {name} has no port {', '.join(missing)}")
     return name, ports
@@ -153,16 +153,17 @@ def stop_ns(corner):
     return LINE_MAX_FF * 1e-15 * corner.vdd / CURRENT * 1e9
 
 
-def deck(netlist, subcircuit, ports, corner):
-    """An ngspice deck that ramps each line of one tile in turn.
+def deck(netlist, subcircuit, ports, corner, lines=LINES):
+    """An ngspice deck that ramps each named line of one cell in turn.
 
-    Every line is held at VSS through a small resistor, and the line under
-    test floats while a current source charges it from 0 V. One instance of
-    the tile serves all five ramps, because setting up an instance costs
-    more than its transient.
+    Every named line is held at VSS through a small resistor, and the line
+    under test floats while a current source charges it from 0 V. One
+    instance of the cell serves all ramps, because setting up an instance
+    costs more than its transient.
     """
-    nodes = [port.lower() if port.upper() in LINES else "0" for port in ports]
-    lines = [
+    wanted = {line.upper() for line in lines}
+    nodes = [port.lower() if port.upper() in wanted else "0" for port in ports]
+    text = [
         f"* cbl {subcircuit} {corner.name}",
         f'.lib "{library()}" {corner.process}',
         f'.include "{Path(netlist).resolve()}"',
@@ -171,15 +172,15 @@ def deck(netlist, subcircuit, ports, corner):
         "",
         f"X1 {' '.join(nodes)} {subcircuit}",
     ]
-    for line in LINES:
+    for line in lines:
         node = line.lower()
-        lines += [f"R{node} {node} 0 {HOLD_OHM:g}", f"I{node} 0 {node} DC 0"]
+        text += [f"R{node} {node} 0 {HOLD_OHM:g}", f"I{node} 0 {node} DC 0"]
 
     # C = I dt / dV, one ramp per line
-    lines += ["", ".control", "set num_threads=1"]
-    for line in LINES:
+    text += ["", ".control", "set num_threads=1"]
+    for line in lines:
         node = line.lower()
-        lines += [
+        text += [
             "",
             f"alter R{node} r={FLOAT_OHM:g}",
             f"alter I{node} dc={CURRENT:g}",
@@ -187,15 +188,15 @@ def deck(netlist, subcircuit, ports, corner):
         ]
         for band, (low, high) in bands(corner.vdd).items():
             name = f"{node}_{band}"
-            lines += [
+            text += [
                 f"meas tran t_{name}_low when v({node})={low:g} rise=1",
                 f"meas tran t_{name}_high when v({node})={high:g} rise=1",
                 f"let c_{name} = {CURRENT:g}*(t_{name}_high-t_{name}_low)/{high - low:g}*1e15",
                 f"print c_{name}",
             ]
-        lines += [f"alter R{node} r={HOLD_OHM:g}", f"alter I{node} dc=0", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        text += [f"alter R{node} r={HOLD_OHM:g}", f"alter I{node} dc=0", "destroy all"]
+    text += [".endc", ".end"]
+    return "\n".join(text) + "\n"
 
 
 # ==============================================================================
@@ -216,12 +217,12 @@ def parse(log, name):
     return value
 
 
-def simulate(netlist, corner, folder):
-    """Measured capacitance in fF of every line and band of one tile."""
-    subcircuit, ports = read_subcircuit(netlist)
+def simulate(netlist, corner, folder, lines=LINES):
+    """Measured capacitance in fF of every named line and band of one cell."""
+    subcircuit, ports = read_subcircuit(netlist, lines)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cbl.sp"
-    path.write_text(deck(netlist, subcircuit, ports, corner))
+    path.write_text(deck(netlist, subcircuit, ports, corner, lines))
     where = f"ngspice on {path}"
     try:
         run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False)
@@ -238,7 +239,7 @@ def simulate(netlist, corner, folder):
     if errors:
         raise BenchError(f"{where}: {errors[0]}")
     try:
-        return {(line, band): parse(run.stdout, f"c_{line.lower()}_{band}") for line in LINES for band in BANDS}
+        return {(line, band): parse(run.stdout, f"c_{line.lower()}_{band}") for line in lines for band in BANDS}
     except BenchError as error:
         raise BenchError(f"{where}: {error}") from None
 
@@ -302,10 +303,11 @@ def judge(figures):
     return breaches
 
 
-def write_figures(folder, corner, figures):
-    lines = [f"# {corner.name}.txt    written by benches/cbl.py", f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
-    lines += [f"{name} = {value:.3f}" for name, value in figures.items()]
-    (folder / f"{corner.name}.txt").write_text("\n".join(lines) + "\n")
+def write_figures(folder, corner, figures, suffix=""):
+    name = f"{corner.name}{suffix}.txt"
+    lines = [f"# {name}    written by benches/cbl.py", f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}"]
+    lines += [f"{figure} = {value:.3f}" for figure, value in figures.items()]
+    (folder / name).write_text("\n".join(lines) + "\n")
 
 
 # ==============================================================================
@@ -352,26 +354,76 @@ def run(args, work):
     return breaches
 
 
+def run_array(args, work):
+    """Figures of the named lines of one cell, with no limit to judge."""
+    corners = read_corners(args.limits, args.corner or DEFAULT_CORNERS)
+    lines = tuple(dict.fromkeys(line.upper() for line in args.line))
+    read_subcircuit(args.array, lines)
+    library()
+
+    # A failed run must leave no figures of an earlier one to be read.
+    if args.out:
+        args.out.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            (args.out / f"{corner.name}_array.txt").unlink(missing_ok=True)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        jobs = {corner.name: pool.submit(simulate, args.array, corner, work / f"{corner.name}_array", lines)
+                for corner in corners}
+        try:
+            results = {key: job.result() for key, job in jobs.items()}
+        except BenchError:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+    for corner in corners:
+        figures = {f"c_{line.lower()}_{band}_ff": results[corner.name][line, band]
+                   for line in lines for band in BANDS}
+        for name, value in figures.items():
+            print(f"{corner.name}_{name} = {value:.3f}")
+        if args.out:
+            write_figures(args.out, corner, figures, suffix="_array")
+    return []
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bitline capacitance of a tile and its inverse by current ramp")
-    parser.add_argument("netlist", help="extracted tile")
-    parser.add_argument("inverted", help="extracted tile with every bit inverted")
+    parser = argparse.ArgumentParser(
+        description="bitline capacitance of a tile and its inverse, or of named lines of one cell, by current ramp")
+    parser.add_argument("netlist", nargs="?", help="extracted tile")
+    parser.add_argument("inverted", nargs="?", help="extracted tile with every bit inverted")
+    parser.add_argument("--array", type=Path, help="extracted cell whose named lines are measured alone")
+    parser.add_argument("--line", action="append", help="port of the --array cell to ramp, repeatable")
     parser.add_argument("--corner", action="append", help="corner of the limits file, repeatable")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, help="folder for one figures file per corner")
     parser.add_argument("--work", type=Path, help="folder kept for the run folders")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--contents", type=Path, default=CONTENTS)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
+    # either both tiles or one cell with its lines
+    if args.array is not None:
+        if args.netlist is not None:
+            parser.error("--array takes no tile netlist")
+        if not args.line:
+            parser.error("--array needs at least one --line")
+        bench = run_array
+    else:
+        if args.line:
+            parser.error("--line needs --array")
+        missing = [name for name in ("netlist", "inverted") if getattr(args, name) is None]
+        if missing:
+            parser.error(f"the following arguments are required: {', '.join(missing)}")
+        bench = run
+
     try:
         if args.work:
-            breaches = run(args, args.work)
+            breaches = bench(args, args.work)
         else:
             with tempfile.TemporaryDirectory(prefix="cbl") as folder:
-                breaches = run(args, Path(folder))
+                breaches = bench(args, Path(folder))
     except BenchError as error:
         print(f"cbl: {error}", file=sys.stderr)
         return 2

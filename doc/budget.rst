@@ -252,8 +252,144 @@ ff_hot figures carry the device corners alone. The rest of the read-energy
 budget is rewritten from measured node charges once the sense amplifier and
 the read path are drawn.
 
+3. The whole array
+------------------
 
-3. Sign-off time
+3.1 Floor plan and area
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``rom_array_32x32`` holds 32 word lines by 32 bitlines in eight groups of
+four, with the dummy bitline at the right, programmed from
+``rom/csrom_32x32.hex`` (one period of a sine in 128 signed bytes, 521 of the
+1,024 bits store 1). Address A[6:2] selects the word line, A[1:0] the bitline
+within each group, and bit i lies in group i; ``kimlo.contents.place`` holds
+that mapping alone. An ``array_strap`` stands before every group: the word
+lines pass through it in poly, the VSS lines of every row meet its vertical li
+strip under a met1 strip, and a p-tap with one contact sits at each of the 15
+inner pair boundaries, where neither pair has poly. The strap is 0.42 um wide,
+the sum of the tap's contact (0.17) and its p implant on both sides (2 x
+0.125); the implant may not overlap the cells' n implant, and 0.125 plus the
+cells' 0.15 margin clears the 0.27 um diffusion-to-tap rule. The tap is 0.45
+um tall to meet the p-tap area rule of 0.07011 um2. Right of the last group
+the dummy column keeps its VSS strip and p-tap run as in the tile.
+
+No n-diffusion lies more than 2.86 um from a tap (BL31, between the last strap
+and the run at the dummy), against the 15 um of the latch-up rule LU.2, which
+Magic's full DRC checks. The fault ``strap_taps_dropped`` leaves the straps'
+taps out and fails that rule at 768 places, so the rule runs on the array.
+
+The array measures 29.37 um by 22.33 um, 655.8 um2 (signoff figure
+``rom_array_32x32.area_um2``), against about 570 um2 before taps in
+architecture section 5.7. The 33 columns of cells take 524.6 um2, the eight
+straps 74.2 um2 (11 %), and the word-line contacts, the poly gap before the
+dummy and the VSS strip and tap run at the right the rest.
+
+3.2 Bitline capacitance in the array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cbl-array`` ramps five lines of the extracted array at tt in one deck,
+with every other port at VSS. The figures below come from one run of it on
+the development machine (67.7 s wall, 66 s CPU); it is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - place
+     - share band (fF)
+     - dummy band (fF)
+     - tile line in that place, share band (fF)
+   * - BL12
+     - first of group 3, strap on its left
+     - 14.42
+     - 12.72
+     - BL0 13.54 (tile edge, nothing on its left)
+   * - BL13
+     - interior, neighbours on both sides
+     - 14.10
+     - 12.40
+     - BL1 14.08
+   * - BL15
+     - last of group 3, strap on its right
+     - 14.42
+     - 12.72
+     - BL3 13.80 (dummy gap on its right)
+   * - BL31
+     - last of group 7, dummy gap on its right
+     - 13.80
+     - 12.10
+     - BL3 13.80
+   * - BLD
+     - dummy
+     - 14.44
+     - 12.74
+     - BLD 14.43
+
+The interior line agrees with the tile's within 0.02 fF. The lines beside a
+strap carry 0.6 to 0.9 fF more, the met1 of the strap's VSS strip 0.325 um
+away, so the first and last line of each of groups 0 to 6 and the first line
+of group 7 are 14.42 fF. Over the array the data lines span 13.80 to 14.42 fF
+at tt. With C_D = 12.74 fF, C_I = C_R = 22 fF, M = 8 and K = 1,
+``kimlo.analysis.balanced_v_cs`` gives V_CS of 0.192 to 0.195 V over that span,
+and the bitline energy 100.4 to 100.6 fJ, inside the figures of section 2.
+
+3.3 VSS resistance from a cell to a tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row's VSS li line (0.17 um wide) runs from a cell's source contact to the
+straps on both sides. With Magic's sheet values (li 12.8 ohm/sq, met1 0.125
+ohm/sq, mcon 9.3 ohm) a micrometre of that line is 75.3 ohm. Bitline k of a
+group (k = 0 to 3) lies 0.57 + 0.72·k um from the strap on its left and
+2.73 - 0.72·k um from the one on its right. In group 7 the right side is the
+full-height li sheet between the dummy column and its tap run, 3.48 - 0.72·k
+um away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - left (ohm)
+     - right (ohm)
+     - both in parallel (ohm)
+   * - k = 0 or 3, groups 0 to 6
+     - 42.9 or 205.6
+     - 205.6 or 42.9
+     - 35.5
+   * - k = 1 or 2, groups 0 to 6
+     - 97.1 or 151.3
+     - 151.3 or 97.1
+     - 59.2
+   * - BL29 (k = 1, group 7)
+     - 97.1
+     - 207.8
+     - 66.2
+   * - BL30 (k = 2, group 7)
+     - 151.3
+     - 153.6
+     - 76.2
+   * - BL31 (k = 3, group 7)
+     - 205.6
+     - 99.4
+     - 67.0
+
+In a strap a row's line meets the tap contact 0.26 um away (19.6 ohm of li)
+for every row but WL0 and WL31, whose lines lie 1.12 um from the nearest tap;
+there the met1 strip with an mcon at each end (2 x 9.3 ohm and under 1 ohm of
+met1) carries it in about 20 ohm, beside 84 ohm of li. The tap run at the
+dummy has contacts all along it. The largest resistance of the li and met1
+runs from a cell's source to a tap is therefore at BL30 on WL0 or WL31:
+153.6 ohm to the right in parallel with 151.3 + 20 ohm to the left, about 81
+ohm. Without straps, with taps only at the dummy as in the tile, BL0 would
+lie 23.6 um from the li sheet at the dummy, about 1,780 ohm.
+
+Two contacts lie outside that count: the cell's own source licon on
+n-diffusion (185 ohm in Magic's table) and the tap's licon (585 ohm). The
+read current flows from the source to VSS, so the tap contact matters only for
+the small substrate current. For a read, the cell's licon and the li run add
+up to about 260 ohm in series with the cell's transistor.
+
+
+4. Sign-off time
 ----------------
 
 The times below were taken on the 8-core development machine, each from one

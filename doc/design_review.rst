@@ -255,7 +255,9 @@ part that does.
        ``read_errors`` and ``energy_errors``. A contents check in CI reads all
        128 addresses of the ``csrom_32x32`` netlist at tt against the contents
        file.
-     - read bench and contents check (step 5), energy bench (step 7)
+     - read bench and contents check (step 5), energy bench (step 7); the
+       array half is covered by ``rules/array_contents.py`` (DR25), the row
+       and column paths are not built yet
      - open
    * - DR23
      - The fmax search accepted any period at which a nominal read is right.
@@ -365,8 +367,11 @@ a review of the first landing. They are kept with the same columns.
      - The array's bits are rebuilt from the transistors of its extracted
        netlist and compared with the contents file, and a planted row swap
        must fail that check.
-     - contents check of the whole array (not built yet)
-     - open
+     - ``rules/array_contents.py`` in CI (``make contents``): the 1,024 bits
+       of ``rom_array_32x32`` rebuilt from its extracted netlist match
+       ``rom/csrom_32x32.hex``; the fault ``pair_rows_swapped`` passes LVS
+       and fails this check with 390 problems
+     - covered
    * - DR26
      - The capacitance bench printed measured over hand but never failed, and
        CI did not run it, so a cell change that doubles C_BL would leave the

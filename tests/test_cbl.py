@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_cbl.py    bitline capacitance bench of both array tiles
+# test_cbl.py    bitline capacitance bench of tiles and arrays
 # ------------------------------------------------------------------------------
 
 import importlib.util
@@ -327,3 +327,113 @@ def test_simulate_reads_measures(ngspice):
 def test_simulate_failures(ngspice, stdout, returncode, stderr):
     with pytest.raises(cbl.BenchError):
         ngspice(stdout, returncode, stderr)
+
+
+# ==============================================================================
+# Array mode
+# ==============================================================================
+
+ARRAY_PORTS = [f"WL{row}" for row in range(32)] + [f"BL{column}" for column in range(32)] + ["BLD", "VSS"]
+ARRAY       = f"* array\n.subckt rom_array_32x32 {' '.join(ARRAY_PORTS)}\n.ends rom_array_32x32\n"
+NAMED       = ("BL13", "BLD")
+
+
+@pytest.fixture
+def array(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    path = tmp_path / "array.spice"
+    path.write_text(ARRAY)
+    return path
+
+
+def array_bench(path, out, *lines):
+    argv = ["--array", str(path), "--corner", "tt", "--out", str(out)]
+    for line in lines:
+        argv += ["--line", line]
+    return argv
+
+
+def test_array_deck_ramps_named_lines(array):
+    text = cbl.deck(array, "rom_array_32x32", ARRAY_PORTS, TT, NAMED)
+    instances = [row.split() for row in text.splitlines() if row.startswith("X")]
+    assert len(instances) == 1
+    assert instances[0][1:-1] == [port.lower() if port in NAMED else "0" for port in ARRAY_PORTS]
+    ramps = text.split("\ntran ")
+    assert len(ramps) == len(NAMED) + 1
+    for line, before in zip(NAMED, ramps):
+        node = line.lower()
+        assert f"R{node} {node} 0 0.001" in text
+        assert f"alter R{node} r=1e+15\nalter I{node} dc=5e-06" in before
+    for line in ("BL0", "BL12", "BL14", "WL0", "VSS"):
+        node = line.lower()
+        assert f"R{node} " not in text and f"I{node} " not in text and f"v({node})" not in text
+
+
+def test_array_writes_figures(array, tmp_path, monkeypatch, capsys):
+    def simulate(netlist, corner, folder, lines):
+        return {(line, band): 14.0 if line == "BL13" else 15.0 for line in lines for band in cbl.BANDS}
+
+    monkeypatch.setattr(cbl, "simulate", simulate)
+    assert cbl.main(array_bench(array, tmp_path / "out", "bl13", "BLD", "BL13")) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "tt_c_bl13_share_ff = 14.000", "tt_c_bl13_dummy_ff = 14.000",
+        "tt_c_bld_share_ff = 15.000", "tt_c_bld_dummy_ff = 15.000"]
+    lines = (tmp_path / "out" / "tt_array.txt").read_text().splitlines()
+    assert lines[:3] == ["# tt_array.txt    written by benches/cbl.py", "vdd = 1.8", "temp = 27"]
+    assert lines[3:] == ["c_bl13_share_ff = 14.000", "c_bl13_dummy_ff = 14.000",
+                         "c_bld_share_ff = 15.000", "c_bld_dummy_ff = 15.000"]
+    assert not (tmp_path / "out" / "tt.txt").exists()
+
+
+@pytest.mark.parametrize("line", ["BL32", "BL13X", "0"])
+def test_array_line_not_a_port(array, tmp_path, monkeypatch, line):
+    monkeypatch.setattr(cbl, "simulate", lambda *args: pytest.fail("simulated an unknown line"))
+    assert cbl.main(array_bench(array, tmp_path / "out", "BL13", line)) == 2
+
+
+def test_array_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setattr(cbl, "simulate", lambda *args: pytest.fail("simulated a missing netlist"))
+    assert cbl.main(array_bench(tmp_path / "none.spice", tmp_path / "out", "BL13")) == 2
+
+
+def test_array_run_fails(array, tmp_path, monkeypatch):
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "tt_array.txt").write_text("stale\n")
+
+    def simulate(netlist, corner, folder, lines):
+        raise cbl.BenchError("measure c_bld_dummy is failed")
+
+    monkeypatch.setattr(cbl, "simulate", simulate)
+    assert cbl.main(array_bench(array, tmp_path / "out", "BLD")) == 2
+    assert not (tmp_path / "out" / "tt_array.txt").exists()
+
+
+@pytest.mark.parametrize("stdout", [
+    "c_bl13_share = 1.4e+01\nc_bl13_dummy = 1.2e+01\nc_bld_share = 1.4e+01\n",
+    "c_bl13_share = 1.4e+01\nc_bl13_dummy = 1.2e+01\nc_bld_share = 1.4e+01\nc_bld_dummy = failed\n",
+])
+def test_array_simulate_needs_every_measure(array, tmp_path, monkeypatch, stdout):
+    result = cbl.subprocess.CompletedProcess([], 0, stdout, "")
+    monkeypatch.setattr(cbl.subprocess, "run", lambda *args, **kwargs: result)
+    with pytest.raises(cbl.BenchError):
+        cbl.simulate(array, TT, tmp_path / "tt_array", NAMED)
+
+
+def test_array_simulate_reads_named_lines(array, tmp_path, monkeypatch):
+    stdout = "c_bl13_share = 1.4e+01\nc_bl13_dummy = 1.2e+01\nc_bld_share = 1.5e+01\nc_bld_dummy = 1.3e+01\n"
+    result = cbl.subprocess.CompletedProcess([], 0, stdout, "")
+    monkeypatch.setattr(cbl.subprocess, "run", lambda *args, **kwargs: result)
+    assert cbl.simulate(array, TT, tmp_path / "tt_array", NAMED) == {
+        ("BL13", "share"): 14.0, ("BL13", "dummy"): 12.0, ("BLD", "share"): 15.0, ("BLD", "dummy"): 13.0}
+
+
+@pytest.mark.parametrize("argv", [
+    ["--array", "array.spice"],
+    ["--line", "BL13", "tile.spice", "inverted.spice"],
+    ["--array", "array.spice", "--line", "BL13", "tile.spice"],
+])
+def test_array_arguments(argv):
+    with pytest.raises(SystemExit) as raised:
+        cbl.main(argv)
+    assert raised.value.code == 2

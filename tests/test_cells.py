@@ -11,7 +11,7 @@ from kimlo.cell import Cell, new_layout
 from kimlo.cells import rom_cell as rc
 from kimlo.cells.rom_tile import rom_tile
 from kimlo.contents import bit, read_hex
-from kimlo.tech import LABELS
+from kimlo.tech import LABELS, LAYERS
 
 from conftest import ROOT
 
@@ -197,4 +197,78 @@ def test_tile_ports_labelled_on_met1(tile):
     ports = list(pins)
     assert len(ports) == 38
     assert pins["WL0"] == "input" and pins["BL0"] == "inout" and pins["VSS"] == "ground"
+    assert set(ports) <= labels
+
+
+# ==============================================================================
+# Array with straps
+# ==============================================================================
+
+from kimlo.cells import array_strap as st  # noqa: E402
+from kimlo.cells.rom_array import column_x, rom_array, strap_x  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def array(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("array")
+    build("rom_array_32x32", folder)
+    layout = kdb.Layout()
+    layout.read(str(folder / "gds" / "rom_array_32x32.gds"))
+    return folder, layout
+
+
+def region(layout, name):
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def test_strap_width_is_the_rule_sum():
+    assert st.WIDTH == pytest.approx(0.125 + 0.17 + 0.125)
+    assert st.TAP_WIDTH * st.TAP_HEIGHT >= st.TAP_AREA_MIN
+    # n diffusion of the cells to the strap's tap: 0.15 margin plus 0.125
+    assert (rc.COLUMN - rc.WIDTH_W) / 2 + (st.WIDTH - st.TAP_WIDTH) / 2 >= 0.27
+
+
+def test_columns_step_over_straps():
+    assert column_x(0, 4) == pytest.approx(st.WIDTH)
+    assert column_x(3, 4) == pytest.approx(st.WIDTH + 3 * rc.COLUMN)
+    assert column_x(4, 4) == pytest.approx(2 * st.WIDTH + 4 * rc.COLUMN)
+    assert strap_x(1, 4) == pytest.approx(column_x(3, 4) + rc.COLUMN)
+    assert column_x(5) == pytest.approx(5 * rc.COLUMN)
+
+
+def test_array_refuses_ragged_groups():
+    with pytest.raises(ValueError):
+        rom_array(new_layout(), [0] * 4, 4, 6, "ragged", group=4)
+    with pytest.raises(ValueError):
+        rom_array(new_layout(), [1 << 6] * 4, 4, 6, "wide")
+
+
+def test_array_netlist_has_every_bit(array):
+    folder, _ = array
+    text = (folder / "spice" / "rom_array_32x32.spice").read_text()
+    counts = devices_by_line(text, "rom_array_32x32")
+    assert sum(counts.values()) == 32 * 32
+    assert sum(count for (line, zero), count in counts.items() if not zero) == 521
+
+
+def test_array_taps(array):
+    _, layout = array
+    taps = region(layout, "tap")
+    # 15 pair boundaries in each of 8 straps, and the run beside the dummy
+    assert taps.count() == 8 * 15 + 1
+    diff = region(layout, "diff")
+    assert diff.count() == 33 * 16
+    # no n diffusion lies farther than 3 um from a tap (2.86 um at BL31)
+    dbu = layout.dbu
+    far = diff - taps.sized(int(3.0 / dbu))
+    assert far.is_empty()
+
+
+def test_array_ports_labelled_on_met1(array):
+    folder, layout = array
+    top = layout.top_cell()
+    labels = {text.text_string for text in
+              top.shapes(layout.layer(*LABELS["met1"])).each() if text.is_text()}
+    ports = [line.split()[0] for line in (folder / "pins" / "rom_array_32x32.pins").read_text().splitlines()]
+    assert len(ports) == 32 + 32 + 2
     assert set(ports) <= labels
