@@ -289,7 +289,10 @@ dummy and the VSS strip and tap run at the right the rest.
 
 ``make cbl-array`` ramps five lines of the extracted array at tt in one deck,
 with every other port at VSS. The figures below come from one run of it on
-the development machine (67.7 s wall, 66 s CPU); it is not part of CI.
+the development machine with the met2 rails of section 3.3 in place (about
+68 s wall and 66 s CPU); it is not part of CI. A run before the rails were
+drawn gave 0.09 fF less on every line, the two crossings of each bitline
+under the rails.
 
 .. list-table::
    :header-rows: 1
@@ -301,37 +304,39 @@ the development machine (67.7 s wall, 66 s CPU); it is not part of CI.
      - tile line in that place, share band (fF)
    * - BL12
      - first of group 3, strap on its left
-     - 14.42
-     - 12.72
+     - 14.51
+     - 12.81
      - BL0 13.54 (tile edge, nothing on its left)
    * - BL13
      - interior, neighbours on both sides
-     - 14.10
-     - 12.40
+     - 14.19
+     - 12.49
      - BL1 14.08
    * - BL15
      - last of group 3, strap on its right
-     - 14.42
-     - 12.72
+     - 14.51
+     - 12.81
      - BL3 13.80 (dummy gap on its right)
    * - BL31
      - last of group 7, dummy gap on its right
-     - 13.80
-     - 12.10
+     - 13.89
+     - 12.19
      - BL3 13.80
    * - BLD
      - dummy
-     - 14.44
-     - 12.74
+     - 14.52
+     - 12.82
      - BLD 14.43
 
-The interior line agrees with the tile's within 0.02 fF. The lines beside a
-strap carry 0.6 to 0.9 fF more, the met1 of the strap's VSS strip 0.325 um
-away, so the first and last line of each of groups 0 to 6 and the first line
-of group 7 are 14.42 fF. Over the array the data lines span 13.80 to 14.42 fF
-at tt. With C_D = 12.74 fF, C_I = C_R = 22 fF, M = 8 and K = 1,
+The interior line lies 0.11 fF (0.8 %) above the tile's, of which 0.09 fF are
+the rails. The lines beside a strap carry 0.6 to 0.9 fF more than the tile's
+edge lines, because the met1 of the strap's VSS strip lies 0.325 um away, so
+the first and last line of each of groups 0 to 6 and the first line of group 7
+are 14.51 fF. Over the array the data lines span 13.89 to 14.51 fF at tt. With
+C_D = 12.82 fF, C_I = C_R = 22 fF, M = 8 and K = 1,
 ``kimlo.analysis.balanced_v_cs`` gives V_CS of 0.192 to 0.195 V over that span,
-and the bitline energy 100.4 to 100.6 fJ, inside the figures of section 2.
+and the bitline energy 100.6 to 100.8 fJ, within 0.4 % of the figures of
+section 2.
 
 3.3 VSS resistance from a cell to a tap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -385,8 +390,74 @@ lie 23.6 um from the li sheet at the dummy, about 1,780 ohm.
 Two contacts lie outside that count: the cell's own source licon on
 n-diffusion (185 ohm in Magic's table) and the tap's licon (585 ohm). The
 read current flows from the source to VSS, so the tap contact matters only for
-the small substrate current. For a read, the cell's licon and the li run add
-up to about 260 ohm in series with the cell's transistor.
+the small substrate current.
+
+The straps' met1 strips would otherwise reach the VSS pin on the dummy's strip
+only through the 32 row lines. Two met2 rails, on the VSS line of the first
+and of the last row, join every strip to the dummy's VSS strip with one via
+each, so that the level above finds VSS in metal on every strap.
+
+3.4 Second figure from Magic's resistance extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hand count was compared once with Magic's resistance extraction. A scratch
+copy of the project gave ``rom_array_32x32`` the setting parasitics = "rc"
+and ran ``signoff extract``; a scratch script (not committed) kept the
+resistors of the VSS net and solved them in ngspice with 1 A driven into one
+stored 0's source node at a time. Magic puts one 225 ohm resistor between a
+source node and its row line: the n-diffusion licon (185 ohm) and 40 ohm of
+diffusion from the gate edge to the contact, which the hand count leaves out.
+Its own netlist has an li node at each tap licon, so the figures to a tap stop
+before the tap's 585 ohm. The table gives Magic's figures less those 225 ohm,
+for the layout with the rails (each figure from the one run of the script on
+that layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - to the two strips held at VSS (ohm)
+     - to the nearest tap (ohm)
+     - to the VSS pin (ohm)
+     - hand count, li to the strips (ohm)
+   * - BL0 on WL0, WL16, WL28
+     - 35.5 to 39.3
+     - 43.9 to 51.9
+     - 50.6 to 55.7
+     - 35.5
+   * - BL1 on WL0, WL16, WL27
+     - 59.2 to 61.2
+     - 68.6 to 73.4
+     - 72.5 to 76.3
+     - 59.2
+   * - BL13 on WL0, WL15, WL30
+     - 59.2
+     - 67.8 to 72.9
+     - 69.9 to 73.7
+     - 59.2
+   * - BL30 on WL0 and WL15
+     - 76.1
+     - 80.6 to 82.1
+     - 81.9 to 85.4
+     - 76.2
+   * - BL31 on WL0 and WL15
+     - 66.8
+     - 69.3 to 69.9
+     - 72.3 to 75.3
+     - 67.0
+
+The li run to the strips agrees with the hand count within 0.1 ohm except at
+the array's lower left corner, where Magic joins the row line to the strip
+higher up (BL0 and BL1 on WL0). The largest figure to a tap is 82.1 ohm at
+BL30 on WL0, against the 81 ohm of the hand count; down the strap Magic finds
+3 to 15 ohm against the hand count's 19 to 20 ohm, because the met1 strip
+makes every tap of a strap nearly equal. Where a bitline stores 1 on a row
+asked for, the nearest stored 0 on that bitline was used, hence WL16, WL27,
+WL28 and WL30. Before the rails the largest figure to the VSS pin was 128 ohm
+(BL1, the cell farthest from the pin), because the strips joined the pin only
+through the row lines; with them it is 85.4 ohm. For a read the cell therefore
+sees about 310 ohm in series with its transistor at worst, source contact and
+diffusion included.
 
 
 4. Sign-off time
@@ -404,21 +475,33 @@ run of the step alone.
    * - ``make build``
      - 0.3
      - 0.3
-   * - unit tests (174)
-     - 1.1
-     - 1.1
+   * - unit tests (247)
+     - 1.7
+     - 1.7
    * - ``make budget`` on all 8 cores
      - 34.6
      - 67.7
    * - ``make budget`` on cores 0 and 1
      - 36.2
      - 67.7
+   * - ``make contents`` (extraction of the array and the check)
+     - 2.8
+     - 3.6
    * - ``signoff run signoff/csrom.toml`` on all 8 cores
-     - 9.6
-     - 15.9
+     - 14.9
+     - 37.6
    * - ``signoff run signoff/csrom.toml`` on cores 0 and 1
-     - 9.4
-     - 12.5
+     - 20.5
+     - 33.0
+   * - ``.ci/run`` on a clean clone with an empty HOME
+     - 65
+     - 121
+
+The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
+1,056 devices, and the faults ``pair_rows_swapped`` and
+``strap_taps_dropped``) and 4 CPU-s for ``make contents``. The ``make budget``
+rows date from the tile's landing; the budget run itself did not change. The
+``.ci/run`` row was taken before the met2 rails of section 3.3 were drawn.
 
 ``make budget`` runs two ngspice decks per corner, one per tile, two at a time.
 Each deck sets up one instance of its tile and ramps its five lines in turn,

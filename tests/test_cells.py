@@ -264,6 +264,14 @@ def test_array_taps(array):
     assert far.is_empty()
 
 
+def test_array_straps_joined_by_met2(array):
+    _, layout = array
+    # a rail on the first and the last row, with a via on each of the eight
+    # straps and on the dummy's VSS strip
+    assert region(layout, "met2").count() == 2
+    assert region(layout, "via").count() == 2 * 9
+
+
 def test_array_ports_labelled_on_met1(array):
     folder, layout = array
     top = layout.top_cell()

@@ -48,7 +48,8 @@ def rom_array(layout, data, rows, columns, name, group=None):
 
     data[r] holds row r, bit j for bitline j. With group set, an array_strap
     stands before every group of that many bitlines, and its taps and VSS
-    strip serve the cells on both sides. Ports are WL0.., BL0.., BLD and
+    strip serve the cells on both sides; two met2 rails join every strip to
+    the dummy's VSS strip, which carries the VSS pin. Ports are WL0.., BL0.., BLD and
     VSS, each labelled on met1.
     """
     if rows % 2 or len(data) != rows:
@@ -73,18 +74,26 @@ def rom_array(layout, data, rows, columns, name, group=None):
             nets = {"BL": f"BL{j}", "WL0": f"WL{2 * p}", "WL1": f"WL{2 * p + 1}", "VSS": "VSS"}
             cell.place(rc.pair(layout, pair_data), column_x(j, group), p * rc.HEIGHT, nets)
 
-    # straps
-    if group is not None:
-        strap = st.array_strap(layout, rows)
-        nets = {f"WL{r}": f"WL{r}" for r in range(rows)} | {"VSS": "VSS"}
-        for g in range(columns // group):
-            cell.place(strap, strap_x(g, group), 0, nets)
-
     # dummy column
     end_x = column_x(columns - 1, group) + rc.COLUMN
     dummy_x = snap(end_x + DUMMY_GAP)
     dummy = dc.dummy_column(layout, rows, 1)
     cell.place(dummy, dummy_x, 0, {"BLD0": "BLD", "VSS": "VSS"})
+    vss_x = dummy_x + rc.COLUMN + dc.CONTACT_X
+
+    # straps, their met1 strips joined to the dummy's VSS strip by a met2
+    # rail on the VSS line of the first and of the last row
+    if group is not None:
+        strap = st.array_strap(layout, rows)
+        nets = {f"WL{r}": f"WL{r}" for r in range(rows)} | {"VSS": "VSS"}
+        centres = [strap_x(g, group) + st.WIDTH / 2 for g in range(columns // group)]
+        for g in range(columns // group):
+            cell.place(strap, strap_x(g, group), 0, nets)
+        half = R["via_size"] / 2 + R["met2_via_enclosure"]
+        for y in (rc.vss_centre(0), height - rc.HEIGHT + rc.vss_centre(1)):
+            for x in centres + [vss_x]:
+                draw.via_stack(c, x, y)
+            draw.rect(c, "met2", centres[0], y - half, vss_x, y + half)
 
     # implant over the gap, VSS lines across it
     draw.rect(c, "nsdm", end_x, 0, dummy_x, height)
@@ -114,7 +123,6 @@ def rom_array(layout, data, rows, columns, name, group=None):
     draw.rect(c, "li", dummy_x + rc.COLUMN, 0, tap_left + TAP_WIDTH / 2 + R["li_width"] / 2, height)
 
     # ports
-    vss_x = dummy_x + rc.COLUMN + dc.CONTACT_X
     draw.pin(c, "met1", "VSS", vss_x - dc.MET1_HALF, height - 1.0, vss_x + dc.MET1_HALF, height)
     for j in range(columns):
         xc = column_x(j, group) + rc.COLUMN / 2

@@ -13,7 +13,7 @@ The cells drawn so far are listed below. Everything not yet built or met is list
 | rom_tile_32x4 | 32 rows by 4 bitlines and one dummy bitline, programmed from `rom/tile_32x4.hex`, with a p-tap run | DRC, LVS, extraction |
 | rom_tile_32x4_inverted | the same tile with every bit inverted, for the comparison of bitline loads | DRC, LVS, extraction |
 | array_strap | VSS strap between two groups of the array: word lines in poly, an li and met1 VSS strip, a p-tap at each pair boundary | inside rom_array_32x32 |
-| rom_array_32x32 | the macro's array: 32 word lines by 32 bitlines in 8 groups of 4 with a strap before each, and the dummy bitline, programmed from `rom/csrom_32x32.hex` | DRC, LVS, extraction, contents check |
+| rom_array_32x32 | the macro's array: 32 word lines by 32 bitlines in 8 groups of 4 with a strap before each, the straps joined by two met2 VSS rails, and the dummy bitline, programmed from `rom/csrom_32x32.hex` | DRC, LVS, extraction, contents check |
 
 The measured bitline capacitance and the budget are in `doc/budget.rst`, and the design-review findings in `doc/design_review.rst`.
 
