@@ -500,8 +500,7 @@ run of the step alone.
 The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
 1,056 devices, and the faults ``pair_rows_swapped`` and
 ``strap_taps_dropped``) and 4 CPU-s for ``make contents``. The ``make budget``
-rows date from the tile's landing; the budget run itself did not change. The
-``.ci/run`` row was taken before the met2 rails of section 3.3 were drawn.
+rows date from the tile's landing; the budget run itself did not change.
 
 ``make budget`` runs two ngspice decks per corner, one per tile, two at a time.
 Each deck sets up one instance of its tile and ramps its five lines in turn,

@@ -49,8 +49,8 @@ def rom_array(layout, data, rows, columns, name, group=None):
     data[r] holds row r, bit j for bitline j. With group set, an array_strap
     stands before every group of that many bitlines, and its taps and VSS
     strip serve the cells on both sides; two met2 rails join every strip to
-    the dummy's VSS strip, which carries the VSS pin. Ports are WL0.., BL0.., BLD and
-    VSS, each labelled on met1.
+    the dummy's VSS strip, which carries the VSS pin. Ports are WL0..,
+    BL0.., BLD and VSS, each labelled on met1.
     """
     if rows % 2 or len(data) != rows:
         raise ValueError(f"{name} needs {rows} rows of data (even count), got {len(data)}")
