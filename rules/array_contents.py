@@ -109,7 +109,8 @@ def check_ports(ports):
 # ==============================================================================
 
 def index_of(net, prefix, count):
-    match = re.fullmatch(rf"{prefix}(\d+)", net)
+    """The number of a net such as WL7, or None; BL07 is not BL7."""
+    match = re.fullmatch(rf"{prefix}(0|[1-9]\d*)", net)
     if match and int(match.group(1)) < count:
         return int(match.group(1))
     return None

@@ -115,6 +115,8 @@ def test_second_device_fails(tmp_path):
     (f"BL4 WL2 BLD VSS {MODEL} {SIZE}", "source on BLD"),
     (f"BL4 WL2 WL7 VSS {MODEL} {SIZE}", "source on WL7"),
     (f"BL4 WL40 VSS VSS {MODEL} {SIZE}", "gate on WL40"),
+    (f"BL4 WL02 VSS VSS {MODEL} {SIZE}", "gate on WL02"),
+    (f"BL04 WL2 VSS VSS {MODEL} {SIZE}", "drain and source on BL04 and VSS"),
 ])
 def test_unclassified_device_fails(tmp_path, line, reason):
     problems = run(tmp_path, netlist(good_lines() + [line]))

@@ -10,12 +10,17 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-SOURCE = HERE.parents[1] / "rom" / "csrom_32x32.hex"
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kimlo.contents import BITS, WORDS, read_hex  # noqa: E402
+
+SOURCE = ROOT / "rom" / "csrom_32x32.hex"
 
 
 def words():
-    lines = [line.split("#", 1)[0].strip() for line in SOURCE.read_text().splitlines()]
-    return [line for line in lines if line]
+    """The sine table's words as two hex digits each."""
+    return [f"{word:02X}" for word in read_hex(SOURCE, WORDS, BITS)]
 
 
 def faults():
