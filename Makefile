@@ -2,7 +2,8 @@
 # Makefile    build, test and sign off the KIMLO cells
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV    := .venv
+PYTHON  ?= $(VENV)/bin/python
 CONFIG  := signoff/csrom.toml
 TILE    := rom_tile_32x4
 NETLIST := build/extracted/$(TILE).spice build/extracted/$(TILE)_inverted.spice
@@ -10,15 +11,30 @@ ARRAY   := rom_array_32x32
 CONTENTS ?= rom/csrom_32x32.hex
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build test extract cbl budget extract-array contents cbl-array rings clean
+.PHONY: all build test extract cbl budget extract-array contents cbl-array rings extract-amp balance clean
 
 all: build
+
+# ==============================================================================
+# Python environment
+# ==============================================================================
+
+# Skipped when PYTHON names another interpreter
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYENV   := $(VENV)/installed
+endif
+
+$(VENV)/installed:
+	python3 -m venv $(VENV) || \
+		{ echo "make: python3's venv module is needed to make $(VENV) (apt-get install python3-venv)" >&2; exit 1; }
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest klayout
+	touch $@
 
 # ==============================================================================
 # Build
 # ==============================================================================
 
-build:
+build: $(PYENV)
 	$(PYTHON) -m kimlo.build --contents $(CONTENTS)
 
 # ==============================================================================
@@ -28,10 +44,10 @@ build:
 extract: build
 	signoff extract $(CONFIG) $(TILE) $(TILE)_inverted
 
-cbl: extract
+cbl: $(PYENV) extract
 	$(PYTHON) benches/cbl.py $(NETLIST) --out build/cbl $(addprefix --corner ,$(CORNERS))
 
-budget: cbl
+budget: $(PYENV) cbl
 	$(PYTHON) -m kimlo.budget $(addsuffix .txt,$(addprefix build/cbl/,$(CORNERS)))
 
 # ==============================================================================
@@ -41,11 +57,11 @@ budget: cbl
 extract-array: build
 	signoff extract $(CONFIG) $(ARRAY)
 
-contents: extract-array
+contents: $(PYENV) extract-array
 	$(PYTHON) rules/array_contents.py build/extracted/$(ARRAY).spice $(CONTENTS)
 
 # first, interior and last line of a group, and the dummy, at tt (not in CI)
-cbl-array: extract-array
+cbl-array: $(PYENV) extract-array
 	$(PYTHON) benches/cbl.py --array build/extracted/$(ARRAY).spice --out build/cbl --corner tt \
 		--line BL12 --line BL13 --line BL15 --line BL31 --line BLD
 
@@ -55,14 +71,24 @@ cbl-array: extract-array
 
 RINGED := sense_amp matched_pair ptap_ring nwell_ring
 
-rings: build
+rings: $(PYENV) build
 	$(PYTHON) rules/guard_rings.py $(addprefix build/gds/,$(addsuffix .gds,$(RINGED)))
+
+# ==============================================================================
+# The sense amplifier's two outputs within 0.1 fF of each other after extraction
+# ==============================================================================
+
+extract-amp: build
+	signoff extract $(CONFIG) sense_amp
+
+balance: $(PYENV) extract-amp
+	$(PYTHON) rules/output_balance.py build/extracted/sense_amp.spice ZERO ONE
 
 # ==============================================================================
 # Test and sign-off
 # ==============================================================================
 
-test: budget contents rings
+test: $(PYENV) build budget contents rings balance
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

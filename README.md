@@ -14,8 +14,8 @@ The cells drawn so far are listed below. Everything not yet built or met is list
 | rom_tile_32x4_inverted | the same tile with every bit inverted, for the comparison of bitline loads | DRC, LVS, extraction |
 | array_strap | VSS strap between two groups of the array: word lines in poly, an li and met1 VSS strip, a p-tap at each pair boundary | inside rom_array_32x32 |
 | rom_array_32x32 | the macro's array: 32 word lines by 32 bitlines in 8 groups of 4 with a strap before each, the straps joined by two met2 VSS rails, and the dummy bitline, programmed from `rom/csrom_32x32.hex` | DRC, LVS, extraction, contents check |
-| ptap_ring | p-tap guard ring of any size, tap, li and met1 closed all round | DRC, extraction, ring check; LVS inside sense_amp (signoff's lvs refuses a cell with no devices) |
-| nwell_ring | n-tap ring of any size in an n-well that also covers its inside | DRC, extraction, ring check; LVS inside matched_pair |
+| ptap_ring | p-tap guard ring of any size, tap, li and met1 closed all round | not signed off on its own, because a cell with no device has no LVS to run. It is checked in DRC and LVS inside sense_amp and by the ring check. |
+| nwell_ring | n-tap ring of any size in an n-well that also covers its inside | not signed off on its own, because a cell with no device has no LVS to run. It is checked in DRC and LVS inside matched_pair and by the ring check. |
 | matched_pair | the sense amplifier's PMOS input quad, A B B A in one row with a dummy at each end, inside an nwell_ring | DRC, LVS, extraction, ring check |
 | latch | set-reset output stage holding DOUT, from the static gates of `kimlo/cells/logic.py` | DRC, LVS, extraction |
 | sense_amp | dual-reference PMOS current latch with its tail and cut-off switches, V_IN balance loads, completion output and latch, inside a ptap_ring | DRC, LVS, extraction, ring check, offset row |
@@ -24,7 +24,7 @@ The measured bitline capacitance and the budget are in `doc/budget.rst`, and the
 
 ## 2. Tools
 
-The build needs Python 3.11 or newer with the `klayout` module, ngspice, Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. Sign-off needs the `signoff` command, which judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the pending list, and a row of `signoff/pending` stays open until its check passes.
+The build needs Python 3.11 or newer with its venv module, ngspice, Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. `make` and `make test` make the virtual environment `.venv` themselves when it is missing. They create it with `python3 -m venv` and install `pytest` and `klayout` into it with pip, and every target then takes its Python from `.venv` (`make PYTHON=python3` runs another interpreter instead). On Debian and Ubuntu the venv module needs the python3-venv package, and make stops with a message that names it when `.venv` cannot be created. Sign-off needs the `signoff` command, which judges what the project builds and builds nothing itself. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure on the pending list, and a row of `signoff/pending` stays open until its check passes.
 
 ## 3. Commands
 
@@ -32,7 +32,7 @@ The two commands below build the cells and test them.
 
 | command | action |
 |---|---|
-| `make` | writes every GDS, netlist and pin list into `build/` |
-| `make test` | runs `make budget`, `make contents`, `make rings`, the unit tests and `signoff run signoff/csrom.toml` |
+| `make` | makes `.venv` if it is missing and writes every GDS, netlist and pin list into `build/` |
+| `make test` | makes `.venv` if it is missing and runs `make build`, `make budget`, `make contents`, `make rings`, the unit tests and `signoff run signoff/csrom.toml` |
 
-`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `make contents` extracts `rom_array_32x32` and runs `rules/array_contents.py`, which rebuilds every bit from the transistors of the extracted netlist and fails unless all 1,024 match the contents file through the address mapping of `kimlo.contents.place`. The array's contents come from `rom/csrom_32x32.hex`, written by `rom/sine.py`; `make CONTENTS=FILE build contents` programs and checks another file of 128 hex words of 8 bits, and a file with a bad digit, another word count or a word wider than 8 bits is refused before anything is written. `make rings` runs `rules/guard_rings.py`, which fails unless every ptap_ring and nwell_ring in the built sense amplifier and matched pair is a closed loop of tap, contacts and first metal, and every sense amplifier and matched pair sits inside its ring. The sign-off run measures the sense amplifier's offset with `benches/offset.sp`, 50 mismatch samples at each of tt, ss_cold and ff_hot. `make cbl-array` measures five lines of the array at tt and is not part of CI. `.ci/run` installs what CI uses into a virtual environment in `.venv` and runs `make test`.
+`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `make contents` extracts `rom_array_32x32` and runs `rules/array_contents.py`, which rebuilds every bit from the transistors of the extracted netlist and fails unless all 1,024 match the contents file through the address mapping of `kimlo.contents.place`. The array's contents come from `rom/csrom_32x32.hex`, written by `rom/sine.py`; `make CONTENTS=FILE build contents` programs and checks another file of 128 hex words of 8 bits, and a file with a bad digit, another word count or a word wider than 8 bits is refused before anything is written. `make rings` runs `rules/guard_rings.py`, which fails unless every ptap_ring and nwell_ring in the built sense amplifier and matched pair is a closed loop of tap, contacts and first metal, and every sense amplifier and matched pair sits inside its ring. The sign-off run measures the sense amplifier's offset with `benches/offset.sp`, 50 mismatch samples at each of tt, ss_cold and ff_hot. `make cbl-array` measures five lines of the array at tt and is not part of CI. `.ci/run` installs only the system packages that are missing (ngspice, Magic, netgen-lvs, and python3-venv when `python3 -m venv` cannot work). It then checks that `signoff` is on the path and `PDK_ROOT` is set, and runs `make test`.
