@@ -48,30 +48,29 @@ IDRAW VIN 0 PWL(0 0 1.0n 0 1.01n {idraw} 2.0n {idraw} 2.01n 0)
 
 * Seven bitlines with their switches share one node. Their amplifiers fire
 * with the one under test, so the P4 gates on V_REF and the input gates on
-* the lumped node see copies of its source and drain nodes, labelled in the
+* the lumped node see copies of its tail and input drains, labelled in the
 * amplifier's top cell.
-ESB  SBC  0 xdut.SB   0 1
-EONE ONEC 0 xdut.ONE  0 1
-ESA  SAC  0 xdut.SA   0 1
-EZER ZERC 0 xdut.ZERO 0 1
+ET   TC   0 xdut.T  0 1
+EXA  XAC  0 xdut.XA 0 1
+EXB  XBC  0 xdut.XB 0 1
 CBLX VINX VSS 99.4f
 XRSX VINX PCH VSS VSS sky130_fd_pr__nfet_01v8 w=2.94 l=0.15
 XSWX VINX CS VREF VSS sky130_fd_pr__nfet_01v8 w=5.88 l=0.15
 XD1X VINX CSB VINX VSS sky130_fd_pr__nfet_01v8 w=2.94 l=0.15
 XD2X VREF CSB VREF VSS sky130_fd_pr__nfet_01v8 w=2.20 l=0.15
-XP4A ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XP4B ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XP4C ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XP4D ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XP4E ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XP4F ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XP4G ONEC VREF SBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
-XINX ZERC VINX SAC VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25
-* the seven amplifiers' own wiring on V_REF and V_IN, 1.99 and 7.66 fF each
-* in the extracted sense_amp
-CRX  VREF VSS 13.9f
-CIX  VINX VSS 53.6f
-XBLX VDD VINX VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.25
+XP4A XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP4B XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP4C XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP4D XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP4E XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP4F XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XP4G XBC VREF TC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25
+XINX XAC VINX TC VDD sky130_fd_pr__pfet_01v8 w=14 l=0.25
+* the seven amplifiers' own wiring on V_REF and V_IN, 2.16 and 6.71 fF each
+* in the extracted sense_amp, and their seven balance loads each
+CRX  VREF VSS 15.1f
+CIX  VINX VSS 47.0f
+XBLX VDD VINX VDD VDD sky130_fd_pr__pfet_01v8 w=49 l=0.25
 
 .control
 set num_threads=1

@@ -69,12 +69,19 @@ class Cell:
             f"XM{self.count} {drain} {gate} {source} {body} {model} "
             f"w={snap(w):g} l={snap(l):g} {geometry}")
 
-    def place(self, child, x, y, nets, mirror=False):
-        """Instance a child cell at (x, y) and connect its ports by name."""
+    def place(self, child, x, y, nets, mirror=False, flip=False):
+        """Instance a child cell at (x, y) and connect its ports by name.
+
+        mirror reflects the child in the x axis and flip in the y axis, so a
+        flipped child spans from x less its width to x; both together turn it
+        half round.
+        """
         missing = [port for port in child.ports if port not in nets]
         if missing:
             raise KeyError(f"{child.name} in {self.name}: ports {missing} not connected")
-        trans = kdb.DTrans(kdb.DTrans.M0 if mirror else kdb.DTrans.R0, snap(x), snap(y))
+        orientation = {(False, False): kdb.DTrans.R0, (True, False): kdb.DTrans.M0,
+                       (False, True): kdb.DTrans.M90, (True, True): kdb.DTrans.R180}[(mirror, flip)]
+        trans = kdb.DTrans(orientation, snap(x), snap(y))
         self.cell.insert(kdb.DCellInstArray(child.cell.cell_index(), trans))
         if child not in self.children:
             self.children.append(child)

@@ -41,8 +41,9 @@ CHOLD  hold  VSS   1f
 RHOLD  hold  VSS   1T
 {one}BONE   one   VSS   V = V(hold, VSS) * max(0, min(1, 1 - 2 * V(SAEB, VSS) / V(VDD, VSS)))
 BZERO  zero  VSS   V = (V(VDD, VSS) - V(hold, VSS)) * max(0, min(1, 1 - 2 * V(SAEB, VSS) / V(VDD, VSS)))
-RSA    sa    VDD   1k
-RSB    sb    VDD   1k
+RT     t     VDD   1k
+RXA    xa    VDD   1k
+RXB    xb    VDD   1k
 RDOUT  DOUT  hold  1k
 RDONE  DONE  VSS   1k
 .ends sense_amp
@@ -111,6 +112,16 @@ def test_resolution_matches_bench():
     assert re.search(r"^CBL\s+VIN VSS 14\.2f$", text, re.M)
     assert re.search(r"^IDRAW VIN 0 PWL\(0 0 1\.0n 0 1\.01n \{idraw\} 2\.0n \{idraw\} 2\.01n 0\)$", text, re.M)
     assert BRACKET == pytest.approx(8.8e-3, abs=0.05e-3)
+
+
+def test_stand_ins_follow_the_cell():
+    # the seven lumped amplifiers carry the cell's balance loads and input quad
+    from kimlo.cells import sense_amp as sa
+    text = BENCH.read_text()
+    loads = re.search(r"^XBLX VDD VINX VDD VDD \S+ w=(\S+) l=0\.25$", text, re.M)
+    assert loads and float(loads.group(1)) == pytest.approx(7 * sa.BALANCE_COUNT * 1.0)
+    assert len(re.findall(r"^XP4[A-G] XBC VREF TC VDD \S+ w=1 l=0\.25$", text, re.M)) == 7
+    assert re.search(r"^XINX XAC VINX TC VDD \S+ w=14 l=0\.25$", text, re.M)
 
 
 @pytest.mark.parametrize("text", ["", "offset_frac = nan\n", "offset_frac = failed\n",

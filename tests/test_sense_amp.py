@@ -217,45 +217,53 @@ def test_every_pmos_long(amp):
             visit(child)
 
     visit(amp)
-    assert {"matched_pair", "logic_inv", "logic_inv2", "logic_nand2", "latch"} <= seen
-    assert pfets >= 17
+    assert {"matched_pair", "logic_inv", "logic_nand2", "latch"} <= seen
+    assert pfets >= 16
 
 
 def test_balance_loads_replicate_p4(amp, pair):
     (p4,) = [device for device in devices(pair) if device[2] == "VREF"]
     loads = [device for device in devices(amp) if device[2] == "VIN"]
-    assert len(loads) == sa.BALANCE_COUNT == 8
+    assert len(loads) == sa.BALANCE_COUNT == 7
     for kind, drain, gate, source, body, w, l, _ in loads:
         assert (kind, drain, source, body) == ("p", "VDD", "VDD", "VDD")
         assert (w, l) == (p4[5], p4[6])
 
 
-def test_tail_and_cutoff_gates(amp):
-    pfets = {gate: (drain, source, w, l) for kind, drain, gate, source, _, w, l, _ in devices(amp)
-             if kind == "p" and gate != "VIN"}
-    assert set(pfets) == {"SAEB", "CUTA", "CUTB"}
-    assert pfets["SAEB"][:2] == ("T", "VDD")
-    assert pfets["CUTA"][:2] == ("SA", "T")
-    assert pfets["CUTB"][:2] == ("SB", "T")
-    assert pfets["CUTA"][2:] == pfets["CUTB"][2:]
+def test_pair_feeds_the_latch(amp):
+    (nets,) = [nets for child, nets in instances(amp) if child == "matched_pair"]
+    assert dict(zip(mp.PORTS, nets)) == {"ZERO": "XA", "ONE": "XB", "SA": "T", "SB": "T",
+                                         "VIN": "VIN", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"}
 
 
-def test_decision_cuts_the_losing_branch(amp, pair):
-    # CUTA is ONE through two inverters, and SA feeds the ZERO side
-    driver = {nets[1]: nets[0] for child, nets in instances(amp) if child.startswith("logic_inv")}
-    assert driver[driver["CUTA"]] == "ONE"
-    assert driver[driver["CUTB"]] == "ZERO"
-    feeds = {source: drain for _, drain, gate, source, *_ in devices(pair) if gate != "VDD"}
-    assert feeds == {"SA": "ZERO", "SB": "ONE"}
+def test_tail(amp):
+    tails = [device for device in devices(amp) if device[2] == "SAEB" and device[0] == "p"]
+    assert [device[1:5] for device in tails] == [("T", "SAEB", "VDD", "VDD")]
 
 
-def test_latch_pair_cross_coupled(amp):
-    latch = [device for device in devices(amp) if device[0] == "n" and device[2] in ("ZERO", "ONE")]
-    assert len(latch) == 2
-    (zero,), (one,) = ([d for d in latch if d[1] == net] for net in ("ZERO", "ONE"))
-    assert zero[2] == "ONE" and one[2] == "ZERO"
-    assert zero[3] == one[3] == "VSS"
-    assert zero[5:] == one[5:]
+def test_latch_cross_coupled(amp):
+    found = {(kind, drain, gate, source): (w, l) for kind, drain, gate, source, _, w, l, _
+             in devices(amp) if gate in ("ZERO", "ONE")}
+    assert set(found) == {("p", "ZERO", "ONE", "XA"), ("p", "ONE", "ZERO", "XB"),
+                          ("n", "ZERO", "ONE", "VSS"), ("n", "ONE", "ZERO", "VSS")}
+    assert found[("p", "ZERO", "ONE", "XA")] == found[("p", "ONE", "ZERO", "XB")]
+    assert found[("n", "ZERO", "ONE", "VSS")] == found[("n", "ONE", "ZERO", "VSS")]
+
+
+def test_resets_hold_both_outputs(amp):
+    # with both outputs low the cross-coupled NMOS are off, so each output
+    # needs its own reset
+    resets = sorted((drain, source, w, l) for kind, drain, gate, source, _, w, l, _
+                    in devices(amp) if kind == "n" and gate == "SAEB")
+    assert [r[:2] for r in resets] == [("ONE", "VSS"), ("ZERO", "VSS")]
+    assert resets[0][2:] == resets[1][2:]
+
+
+def test_outputs_same_fan_out(amp):
+    gates = Counter(device[2] for device in devices(amp))
+    assert gates["ZERO"] == gates["ONE"] == 2
+    inputs = Counter(nets[0] for child, nets in instances(amp) if child == "logic_inv")
+    assert inputs == {"ZERO": 1, "ONE": 1}
 
 
 def test_probe_labels_not_ports(amp):
@@ -263,7 +271,7 @@ def test_probe_labels_not_ports(amp):
     labels = {text: (x, y) for text, x, y in texts(amp.cell, "met1", "label")}
     met1 = kdb.Region(amp.cell.begin_shapes_rec(draw.layer(layout, "met1"))).merged()
     pins = kdb.Region(amp.cell.shapes(draw.layer(layout, "met1", "pin")))
-    for net in ("SA", "SB", "ZERO", "ONE"):
+    for net in ("T", "XA", "XB", "ZERO", "ONE", "ZEROB", "ONEB"):
         assert net in labels
         assert net not in amp.ports
         x, y = labels[net]
@@ -274,18 +282,27 @@ def test_probe_labels_not_ports(amp):
 def test_logic_inputs_mirrored(amp):
     inst = only_instance(amp.cell, "matched_pair")
     centre = inst.dcplx_trans.disp.x + mp.strip_x(len(mp.STRIPS) // 2)
-    names = [name for name, _ in sa.LOGIC_ROW]
-    row = sorted((inst.dcplx_trans.disp.x, inst.cell.name) for inst in amp.cell.each_inst()
-                 if inst.cell.name in names)
-    assert [name for _, name in row] == names
-    inputs = {nets.get("A"): x + logic.pins(name)["A"][0]
-              for (x, name), (_, nets) in zip(row, sa.LOGIC_ROW) if nets.get("A") in ("ZERO", "ONE")}
-    zero, one = inputs["ZERO"], inputs["ONE"]
-    pads = sa.logic_pads(sa.logic_left(centre), 0)
-    assert [x for x, _ in pads["ZERO"]] == pytest.approx([zero])
-    assert [x for x, _ in pads["ONE"]] == pytest.approx([one])
+    pads = sa.logic_pads(sa.zero_strip(), 0)
+    (zero, _), = pads["ZERO"]
+    (one, _), = pads["ONE"]
     assert centre - zero == pytest.approx(one - centre)
     assert zero < centre
+    inverters = sorted((i.dcplx_trans.disp.x, i.dcplx_trans.is_mirror())
+                       for i in amp.cell.each_inst() if i.cell.name == "logic_inv")
+    # the right inverter is flipped, so its origin is its right edge
+    (left, left_flipped), (right, right_flipped) = inverters
+    assert (left_flipped, right_flipped) == (False, True)
+    assert centre - left == pytest.approx(right - centre)
+
+
+def test_latch_over_its_inputs(amp):
+    pads = sa.logic_pads(sa.zero_strip(), 0)
+    for net in ("ZEROB", "ONEB"):
+        xs = sorted(round(x, 4) for x, _ in pads[net])
+        ys = [y for _, y in pads[net]]
+        assert len(xs) == 3 and max(ys) > min(ys)
+        (x_up, _), = [pad for pad in pads[net] if pad[1] == max(ys)]
+        assert sum(1 for x, _ in pads[net] if abs(x - x_up) < 1e-6) == 2
 
 
 def test_amp_ring_encloses_the_rest(amp):
@@ -308,6 +325,7 @@ def test_amp_ring_encloses_the_rest(amp):
 # counts as half.
 @pytest.mark.parametrize("w, drain, source, expected", [
     (1.5, 1, 1.5,   {"ad": 0.42, "pd": 3.56, "as": 0.63, "ps": 5.34}),
+    (0.5, 1, 2,     {"ad": 0.14, "pd": 1.56, "as": 0.28, "ps": 3.12}),
     (1.0, 0.5, 1,   {"ad": 0.14, "pd": 1.28, "as": 0.28, "ps": 2.56}),
     (1.0, 1, 1,     {"ad": 0.28, "pd": 2.56, "as": 0.28, "ps": 2.56}),
 ])

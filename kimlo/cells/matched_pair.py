@@ -49,7 +49,8 @@ SPANS = {"ZERO": (2, 10), "ONE": (3, 10)}
 
 # The bottom buses reach only as far as their last stub: each leaves the ring
 # on the side named, so that no shared node carries more wire than it needs.
-BOTTOM_SIDES = {"SA": "left", "SB": "right", "VREF": "left", "VSS": "left"}
+# SA and SB leave on one side, where the amplifier joins them to its tail.
+BOTTOM_SIDES = {"SA": "left", "SB": "left", "VREF": "left", "VSS": "left"}
 DUMMY_CONTACT = -2.65
 
 # ring: its inner edge below the dummy contacts and above the top bus's vias

@@ -18,21 +18,25 @@ R = RULES
 # Devices (um)
 # ==============================================================================
 
-# tail and cut-off switches, two fingers each: MCA MCA MT MT MCB MCB
-SWITCH_W = 1.5
-SWITCH_L = 0.25
-SWITCH_GATES = ["MCA", "MCA", "MT", "MT", "MCB", "MCB"]
-SWITCH_STRIPS = ["T", "SA", "T", "VDD", "T", "SB", "T"]
-SWITCH_GATE_NETS = {"MCA": "CUTA", "MT": "SAEB", "MCB": "CUTB"}
+# tail, two fingers about its VDD strip
+TAIL_W = 0.75
+TAIL_L = 0.25
 
-# V_IN balance loads: eight replicas of P4, gate on V_IN, channel on VDD
-BALANCE_COUNT = 8
-BALANCE_FINGERS = 2
+# cross-coupled PMOS from XA and XB into the outputs, two fingers about the
+# output strip
+CROSS_W = 0.5
+CROSS_L = 0.25
 
-# NMOS latch pair and output resets, one diffusion each side of the centre
-LATCH_W = 1.0
-LATCH_L = 0.5
+# cross-coupled NMOS and the SAEB resets, one diffusion each side. The
+# cross-coupled NMOS are long, because at ff and 85 C their mismatch moves the
+# trip as much as the input quad's.
+NMOS_W = 0.42
+CROSS_NMOS_L = 0.3
 RESET_L = 0.15
+
+# V_IN balance loads: replicas of P4, gate on V_IN, channel on VDD
+BALANCE_COUNT = 7
+BALANCE_FINGERS = 2
 
 PORTS = ["VIN", "VREF", "SAEB", "DOUT", "DONE", "VDD", "VSS"]
 
@@ -40,32 +44,33 @@ PORTS = ["VIN", "VREF", "SAEB", "DOUT", "DONE", "VDD", "VSS"]
 # Floor plan (um)
 # ==============================================================================
 
+# The output strips of the two columns lie this far either side of the pair's
+# centre, so that the completion NAND fits between the two inverters above
+# them, and each column's gate contact lies COMB left of its output strip.
 PAIR_X = 3.5
-TRACK_PITCH = 0.5
+COLUMN = 1.84
+COMB = 1.01
+
 MET1_HALF = snap(R["mcon_size"] / 2 + R["met1_mcon_enclosure"])
 LI_HALF = snap(R["li_width"] / 2)
 BAR = snap(R["licon_size"] + 2 * R["licon_poly_enclosure"])
 BAR_GAP = snap(R["poly_endcap"] + R["poly_space"])
 CONTACT = snap(BAR_GAP + BAR / 2)
 
-# Logic row above the NMOS pair, from the left: cell and the nets on its
-# ports. The inverters on ZERO and ONE sit at mirror places about the pair's
-# centre. The one on ONE is of strength 2 on purpose: its extra 1.4 fF of gate
-# on ONE centres the trip, which otherwise lies about 0.2·V_CS low because
-# ZERO wins the race from VSS too easily.
+# Logic row above the NMOS, from the left: cell, its nets, and whether it is
+# flipped. The inverters on ZERO and ONE are mirror images about the pair's
+# centre with the completion NAND between them, so the two outputs carry the
+# same gate and the same wiring.
 LOGIC_ROW = (
-    ("logic_inv2",  {"A": "ZEROB", "Y": "CUTB"}),
-    ("logic_inv",   {"A": "ZERO", "Y": "ZEROB"}),
-    ("logic_nand2", {"A": "ZEROB", "B": "ONEB", "Y": "DONE"}),
-    ("logic_inv2",  {"A": "ONE", "Y": "ONEB"}),
-    ("logic_inv2",  {"A": "ONEB", "Y": "CUTA"}),
-    ("latch",       {"SN": "ONEB", "RN": "ZEROB", "DOUT": "DOUT"}),
+    ("logic_inv",   {"A": "ZERO", "Y": "ZEROB"}, False),
+    ("logic_nand2", {"A": "ZEROB", "B": "ONEB", "Y": "DONE"}, False),
+    ("logic_inv",   {"A": "ONE", "Y": "ONEB"}, True),
 )
 
-# met1 tracks above the logic row, lowest first. The cut-off drive leaves on
-# risers at the left; the one further out runs higher, so that no riser
-# crosses another net's track.
-LOGIC_TRACKS = (("ZEROB",), ("ONEB", "CUTB"), ("CUTA",))
+# The output latch sits half turned in a second row above the first, its SN
+# right over ONEB and its RN right over ZEROB. DONE leaves between the rows.
+LATCH_NETS = {"SN": "ONEB", "RN": "ZEROB", "DOUT": "DOUT"}
+ROW_GAP = 0.6
 
 
 # ==============================================================================
@@ -80,12 +85,6 @@ def hline(c, layer, y, x0, x1, half=0.13):
     draw.rect(c, layer, min(x0, x1), y - half, max(x0, x1), y + half)
 
 
-def drop(c, x, y_pad, y_track):
-    """met1 from a pad at y_pad to a via onto a met2 track at y_track."""
-    vline(c, "met1", x, y_pad, y_track)
-    draw.via_stack(c, x, y_track)
-
-
 def label(c, text, x, y):
     """A net name on met1 with no pin, so that it names the net without a port."""
     c.shapes(draw.layer(c.layout(), "met1", "label")).insert(kdb.DText(text, x, y))
@@ -95,27 +94,46 @@ def cell_width(name):
     return output_latch.width() if name == "latch" else logic.width(name)
 
 
-def logic_width():
-    return snap(sum(cell_width(name) for name, _ in LOGIC_ROW))
+def cell_pins(name):
+    return output_latch.pins() if name == "latch" else logic.pins(name)
 
 
-def logic_pads(x_left, y):
-    """Pads of every logic cell on each net, placed from x_left at height y."""
-    pads, x = {}, x_left
-    for name, nets in LOGIC_ROW:
-        table = output_latch.pins() if name == "latch" else logic.pins(name)
-        for port, (px, py) in table.items():
-            pads.setdefault(nets[port], []).append((snap(x + px), snap(y + py)))
+def logic_place(x_zero):
+    """(x of the left edge, name, nets, flip) of each logic cell, the first
+    inverter's input at x_zero and the cells abutting."""
+    x = snap(x_zero - logic.pins("logic_inv")["A"][0])
+    placed = []
+    for name, nets, flip in LOGIC_ROW:
+        placed.append((x, name, nets, flip))
         x = snap(x + cell_width(name))
+    return placed
+
+
+def zero_strip():
+    """x of the ZERO column's output strip in the amplifier."""
+    return snap(PAIR_X + mp.strip_x(len(mp.STRIPS) // 2) - COLUMN)
+
+
+def latch_right(x_zero):
+    """x of the half-turned latch's right edge, its SN over the ONEB pad."""
+    x, name, _, flip = logic_place(x_zero)[-1]
+    oneb = cell_width(name) - logic.pins(name)["Y"][0] if flip else logic.pins(name)["Y"][0]
+    return snap(x + oneb + output_latch.pins()["SN"][0])
+
+
+def logic_pads(x_zero, y):
+    """Pads of every logic cell on each net, the first row at height y."""
+    pads = {}
+    for x, name, nets, flip in logic_place(x_zero):
+        width = cell_width(name)
+        for port, (px, py) in cell_pins(name).items():
+            at = width - px if flip else px
+            pads.setdefault(nets[port], []).append((snap(x + at), snap(y + py)))
+    x_r = latch_right(x_zero)
+    y_top = snap(y + 2 * logic.HEIGHT + ROW_GAP)
+    for port, (px, py) in output_latch.pins().items():
+        pads.setdefault(LATCH_NETS[port], []).append((snap(x_r - px), snap(y_top - py)))
     return pads
-
-
-def logic_left(centre):
-    """x of the logic row that puts the ZERO and ONE inputs at mirror places."""
-    pads = logic_pads(0, 0)
-    (zero, _), = pads["ZERO"]
-    (one, _), = pads["ONE"]
-    return snap(centre - (zero + one) / 2)
 
 
 # ==============================================================================
@@ -138,13 +156,14 @@ def values(w, drain, source):
 # ==============================================================================
 
 def sense_amp(layout, name="sense_amp"):
-    """The amplifier, its cut-off drive, completion and output latch in a p-tap ring.
+    """The amplifier, its completion gate and output latch in a p-tap ring.
 
-    From the bottom: the V_IN balance loads, an n-tap and the tail and
-    cut-off switches in one n-well, the matched pair in its n-tap ring, the
-    NMOS latch pair and resets right above the pair's drains, and the logic
-    row. ZERO and ONE are short and mirror images about the pair's centre.
-    The cut-off drive returns to the switches on risers at the left.
+    From the bottom: the V_IN balance loads, an n-tap and the tail in one
+    n-well, the matched pair in its n-tap ring, the cross-coupled PMOS, the
+    cross-coupled NMOS with the resets, and the logic row. The two output
+    columns are mirror images about the pair's centre, and the only break in
+    the symmetry is where ZERO and ONE cross on their way to the other
+    column's gates.
     """
     cell = Cell(layout, name, PORTS)
     c = cell.cell
@@ -157,102 +176,90 @@ def sense_amp(layout, name="sense_amp"):
     pair_w, pair_h = mp.ring_size()
     x0 = PAIR_X
     right = snap(x0 + pair_w)
-    centre = snap(x0 + mp.strip_x(len(mp.STRIPS) // 2))
+
+    def px(x):
+        return snap(x0 + x)
+
+    def mirror(x):
+        return snap(2 * x0 + pair_w - x)
+
+    sd = draw.source_drain_length()
 
     # ==========================================================================
     # Heights, from the bottom up
     # ==========================================================================
 
     y_b = snap(pr.BAND + 0.3 + 2 * CONTACT + 0.16)
-    track = {"VIN": snap(y_b - 2 * CONTACT)}
+    y_vin = snap(y_b - CONTACT)
+    vin_track = snap(y_b - 2 * CONTACT)
     tap_low = snap(y_b + mp.FINGER_W + 0.3)
     tap_high = snap(tap_low + 0.29)
     tap_y = snap((tap_low + tap_high) / 2)
-    y_p = snap(tap_high + 2.15)
-    track.update({"SA": snap(y_p - 0.95), "SB": snap(y_p - 0.95),
-                  "CUTB": snap(y_p - 1.35), "CUTA": snap(y_p - 1.75)})
-    y_mt = snap(y_p + SWITCH_W + 0.65)
-    y_pair = snap(y_mt + 0.4)
+    y_pair = snap(tap_high + 0.7)
     pair_top = snap(y_pair + pair_h)
-    y_saeb = snap(pair_top + 0.3)
-    y_i = snap(y_saeb + CONTACT)
-    y_gate = snap(y_i + LATCH_W + CONTACT)
-    y_zero = snap(y_gate + 0.5)
-    y_one = snap(y_zero + 0.45)
-    y_logic = snap(y_one + 0.6)
-    logic_track = {net: snap(y_logic + logic.HEIGHT + 0.45 + i * TRACK_PITCH)
-                   for i, nets in enumerate(LOGIC_TRACKS) for net in nets}
-    y_pins = snap(max(logic_track.values()) + 0.5)
-    top = snap(y_pins + 0.5)
+    y_zero = snap(pair_top + 0.9)
+    y_one = snap(y_zero + 0.4)
+    y_p = snap(y_one + BAR / 2 + R["poly_endcap"])
+    y_n = snap(y_p + CROSS_W + R["nwell_pdiff_enclosure"] + R["nwell_ndiff_space"])
+    y_saeb = snap(y_n + NMOS_W + R["poly_endcap"] + BAR / 2)
+    y_logic = snap(y_saeb + 0.45)
+    y_gap = snap(y_logic + logic.HEIGHT + ROW_GAP / 2)
+    y_row2 = snap(y_logic + logic.HEIGHT + ROW_GAP)
+    y_pins = snap(y_row2 + logic.HEIGHT + 0.5)
+    top = snap(y_pins + 0.3)
 
-    riser = {"VIN": x0 - 0.6, "SA": x0 - 1.1, "SAEB": x0 - 1.6, "CUTB": x0 - 2.1,
-             "CUTA": x0 - 2.6, "SB": right + 0.6}
-    riser = {net: snap(x) for net, x in riser.items()}
-    x_logic = logic_left(centre)
-    logic_end = snap(x_logic + logic_width())
-    x_vdd_out = snap(max(logic_end, right + 0.6) + 0.4)
+    # the tail sits left of the pair at the height of the cross-coupled PMOS,
+    # with T coming up to its middle strip from the pair's source buses
+    x_tail = snap(x0 - 1.6)
+    x_t = snap(x_tail + 1.5 * sd + TAIL_L)
+    riser = {"VIN": snap(x0 - 0.35), "T": x_t}
+    x_zero_strip = zero_strip()
+    placed = logic_place(x_zero_strip)
+    x_latch = latch_right(x_zero_strip)
+    logic_end = snap(max(placed[-1][0] + cell_width(placed[-1][1]), x_latch))
+    x_done = snap(max(logic_end, right) + 0.3)
+    x_vdd_out = snap(x_done + 0.6)
     ring_w = snap(x_vdd_out + 0.6 + pr.BAND)
     ring_h = snap(top + pr.BAND)
-    if x_logic < riser["CUTB"] + 0.5:
-        raise ValueError("sense_amp: the logic row runs into the risers")
+    if x_tail < pr.BAND + 0.5:
+        raise ValueError("sense_amp: the tail runs into the ring")
 
     ring = pr.ptap_ring(layout, ring_w, ring_h)
     cell.place(ring, 0, 0, {"VSS": "VSS"})
-    cell.place(pair, x0, y_pair, {port: port for port in mp.PORTS})
+    cell.place(pair, x0, y_pair, {"ZERO": "XA", "ONE": "XB", "SA": "T", "SB": "T",
+                                  "VIN": "VIN", "VREF": "VREF", "VDD": "VDD", "VSS": "VSS"})
 
     def bus(net):
         return snap(y_pair + mp.bus_y(net))
 
     # ==========================================================================
-    # Tail and cut-off switches
+    # Tail
     # ==========================================================================
 
-    x_sw = snap(x0 + 0.8)
-    row = draw.mos(c, "p", x_sw, y_p, SWITCH_W, SWITCH_L, fingers=len(SWITCH_GATES))
-    xs, gates = row["strips"], row["gates"]
-    strip_y = snap(y_p + SWITCH_W / 2)
+    # VDD | SAEB | T | SAEB | VDD, the gates up to a contact on the SAEB line
+    tail = draw.mos(c, "p", x_tail, y_p, TAIL_W, TAIL_L, fingers=2)
+    vdd_left, _, vdd_right = tail["strips"]
+    tail_mid = snap(y_p + TAIL_W / 2)
+    ga, gb = tail["gates"][0], tail["gates"][-1]
+    for g in tail["gates"]:
+        draw.rect(c, "poly", g[0], y_p + TAIL_W, g[1], y_saeb)
+    draw.rect(c, "poly", ga[0], y_saeb - BAR / 2, gb[1], y_saeb + BAR / 2)
+    draw.poly_contact(c, x_t, y_saeb, wide="x")
+    draw.li_to_met1(c, x_t, y_saeb, wide="x")
 
-    # T joined by an li bar above the row
-    t_bar = snap(y_p + SWITCH_W + 0.2)
-    draw.rect(c, "li", xs[0] - LI_HALF, t_bar, xs[-1] + LI_HALF, t_bar + R["li_width"])
-    for x, net in zip(xs, SWITCH_STRIPS):
-        if net == "T":
-            draw.rect(c, "li", x - LI_HALF, strip_y, x + LI_HALF, t_bar + 0.01)
+    # T: the middle strip by li below the row to the riser
+    y_t_contact = snap(y_p - 0.35)
+    draw.rect(c, "li", x_t - LI_HALF, y_t_contact - 0.1, x_t + LI_HALF, tail_mid)
+    draw.li_to_met1(c, x_t, y_t_contact, wide="y")
 
-    # tail gates to a contact above, SAEB leaves on met2 to the left
-    tail = [g for g, device in zip(gates, SWITCH_GATES) if device == "MT"]
-    x_mt = xs[SWITCH_STRIPS.index("VDD")]
-    draw.rect(c, "poly", tail[0][0], y_mt - BAR / 2, tail[-1][1], y_mt + BAR / 2)
-    for g0, g1 in tail:
-        draw.rect(c, "poly", g0, y_p + SWITCH_W, g1, y_mt)
-    draw.poly_contact(c, x_mt, y_mt, wide="x")
-    draw.li_to_met1(c, x_mt, y_mt, wide="x")
-    draw.via_stack(c, x_mt, y_mt)
-    hline(c, "met2", y_mt, riser["SAEB"], x_mt)
-
-    # cut-off gates to contacts below at the outer T strips
-    y_cut = snap(y_p - CONTACT)
-    for device, x_contact in (("MCA", xs[0]), ("MCB", xs[-1])):
-        own = [g for g, name_ in zip(gates, SWITCH_GATES) if name_ == device]
-        x_low = min(own[0][0], x_contact - 0.165)
-        x_high = max(own[-1][1], x_contact + 0.165)
-        draw.rect(c, "poly", x_low, y_cut - BAR / 2, x_high, y_cut + BAR / 2)
-        for g0, g1 in own:
-            draw.rect(c, "poly", g0, y_cut, g1, y_p)
-        draw.poly_contact(c, x_contact, y_cut, wide="x")
-        draw.li_to_met1(c, x_contact, y_cut, wide="y")
-        drop(c, x_contact, y_cut, track[SWITCH_GATE_NETS[device]])
-
-    # drains to their tracks, the VDD strip by li to the tap below
-    for x, net in zip(xs, SWITCH_STRIPS):
-        if net in ("SA", "SB"):
-            draw.stub(c, x, strip_y, track[net])
-        elif net == "VDD":
-            draw.rect(c, "li", x - LI_HALF, tap_y, x + LI_HALF, strip_y)
-    ends = {net: xs[SWITCH_STRIPS.index(net)] for net in ("SA", "SB")}
-    ends.update({"CUTA": xs[0], "CUTB": xs[-1]})
-    for net, x_end in ends.items():
-        hline(c, "met2", track[net], riser[net], x_end)
+    # VDD: both outer strips on a met1 bar above the row, over to the pair's ring
+    y_vdd_bar = snap(y_p + TAIL_W + 0.25)
+    x_ring = snap(x0 + pr.BAND / 2)
+    for x in (vdd_left, vdd_right):
+        draw.li_to_met1(c, x, tail_mid, wide="y")
+        vline(c, "met1", x, tail_mid, y_vdd_bar)
+    hline(c, "met1", y_vdd_bar, vdd_left - MET1_HALF, x_ring + MET1_HALF, half=0.1)
+    vline(c, "met1", x_ring, pair_top - 0.1, y_vdd_bar + 0.1)
 
     # ==========================================================================
     # n-tap and V_IN balance loads
@@ -260,7 +267,7 @@ def sense_amp(layout, name="sense_amp"):
 
     x_bal = snap(x0 + 0.6)
     fingers = BALANCE_COUNT * BALANCE_FINGERS
-    bal_end = snap(x_bal + fingers * mp.LENGTH + (fingers + 1) * draw.source_drain_length())
+    bal_end = snap(x_bal + fingers * mp.LENGTH + (fingers + 1) * sd)
     well_right = snap(max(right, bal_end + 0.4))
     x_tap0, x_tap1 = snap(x0 + 0.5), snap(well_right - 0.3)
     draw.tap_strip(c, "n", x_tap0, tap_low, x_tap1, tap_high)
@@ -272,167 +279,203 @@ def sense_amp(layout, name="sense_amp"):
     bal_y = snap(y_b + mp.FINGER_W / 2)
     for x in bal["strips"]:
         draw.rect(c, "li", x - LI_HALF, bal_y, x + LI_HALF, tap_y)
-    y_vin = snap(y_b - CONTACT)
     first, last = bal["gates"][0], bal["gates"][-1]
     draw.rect(c, "poly", first[0], y_vin - BAR / 2, last[1], y_vin + BAR / 2)
-    for g0, g1 in bal["gates"]:
-        draw.rect(c, "poly", g0, y_vin, g1, y_b)
+    for ga, gb in bal["gates"]:
+        draw.rect(c, "poly", ga, y_vin, gb, y_b)
     vin_contacts = bal["strips"][2::4]
     for x in vin_contacts:
         draw.poly_contact(c, x, y_vin, wide="x")
         draw.li_to_met1(c, x, y_vin, wide="y")
-        drop(c, x, y_vin, track["VIN"])
-    hline(c, "met2", track["VIN"], riser["VIN"], vin_contacts[-1])
+        vline(c, "met1", x, y_vin, vin_track)
+        draw.via_stack(c, x, vin_track)
+    hline(c, "met2", vin_track, riser["VIN"], vin_contacts[-1])
 
-    # one n-well over the loads, the tap and the switches, merged with the pair's
+    # one n-well over the loads and the tap, merged with the pair's
     draw.rect(c, "nwell", x0, y_b - 0.25, well_right, y_pair + 0.2)
 
     # ==========================================================================
-    # NMOS latch pair and resets, mirror images above the pair's drains
+    # Cross-coupled PMOS, one column each side
     # ==========================================================================
 
-    sd = draw.source_drain_length()
-    x_zero = snap(x0 + mp.strip_x(mp.EXITS["ZERO"]))
-    x_one = snap(x0 + mp.strip_x(mp.EXITS["ONE"]))
-    # left: VSS | latch gate (ONE) | ZERO | reset gate | VSS, right mirrored
-    left = draw.mos(c, "n", snap(x_zero - 1.5 * sd - LATCH_L), y_i, LATCH_W, [LATCH_L, RESET_L])
-    right_ = draw.mos(c, "n", snap(x_one - 1.5 * sd - RESET_L), y_i, LATCH_W, [RESET_L, LATCH_L])
-    y_mid = snap(y_i + LATCH_W / 2)
+    # Each column: its source strips on XA (XB), its output strip in the
+    # middle, both gates joined by a poly bar below the row with a contact
+    # outside the column. The inner gate runs on up to be the NMOS gate.
+    x_cross = snap(x_zero_strip - 1.5 * sd - CROSS_L)
+    left_p = draw.mos(c, "p", x_cross, y_p, CROSS_W, CROSS_L, fingers=2)
+    right_p = draw.mos(c, "p", mirror(snap(x_cross + left_p["length"])), y_p, CROSS_W, CROSS_L, fingers=2)
+    x_zero, x_one = left_p["strips"][1], right_p["strips"][1]
+    x_comb_left = snap(x_zero_strip - COMB)
+    x_comb_right = mirror(x_comb_left)
+    row_mid = snap(y_p + CROSS_W / 2)
+    draw.rect(c, "nwell", x_tail - R["nwell_pdiff_enclosure"], pair_top - 0.2, right,
+              y_p + CROSS_W + R["nwell_pdiff_enclosure"])
 
-    # drains: the pair's exits come up in met2 to a via on each drain strip
-    for x, net in ((left["strips"][1], "ZERO"), (right_["strips"][1], "ONE")):
-        draw.li_to_met1(c, x, y_mid, wide="y")
-        draw.via_stack(c, x, y_mid)
-        vline(c, "met2", x, y_pair + mp.exit_top() - 0.1, y_mid, half=0.13)
+    for device, x_comb, gate_net in ((left_p, x_comb_left, "ONE"), (right_p, x_comb_right, "ZERO")):
+        ga, gb = device["gates"][0], device["gates"][-1]
+        draw.rect(c, "poly", min(ga[0], x_comb - 0.165), y_one - BAR / 2,
+                  max(gb[1], x_comb + 0.165), y_one + BAR / 2)
+        for g in device["gates"]:
+            draw.rect(c, "poly", g[0], y_one, g[1], y_p)
+        draw.poly_contact(c, x_comb, y_one, wide="x")
+        draw.li_to_met1(c, x_comb, y_one, wide="x")
 
-    # reset gates to contacts below, on a met1 SAEB line to its riser
-    for device, index in ((left, 1), (right_, 0)):
-        g0, g1 = device["gates"][index]
-        x = snap((g0 + g1) / 2)
-        draw.rect(c, "poly", g0, y_saeb, g1, y_i)
-        draw.poly_contact(c, x, y_saeb, wide="x")
-        draw.li_to_met1(c, x, y_saeb, wide="x")
-    hline(c, "met1", y_saeb, riser["SAEB"], snap((right_["gates"][0][0] + right_["gates"][0][1]) / 2))
-
-    # latch gates to contacts above; ZERO runs on met2, ONE on met1
-    x_gate_a = snap(sum(left["gates"][0]) / 2)
-    x_gate_b = snap(sum(right_["gates"][1]) / 2)
-    for x in (x_gate_a, x_gate_b):
-        draw.rect(c, "poly", x - LATCH_L / 2, y_i + LATCH_W, x + LATCH_L / 2, y_gate)
-        draw.poly_contact(c, x, y_gate, wide="y")
-        draw.li_to_met1(c, x, y_gate, wide="y")
-    draw.via_stack(c, x_gate_b, y_gate)
-    vline(c, "met2", x_gate_b, y_gate, y_zero, half=0.13)
-    vline(c, "met2", left["strips"][1], y_mid, y_zero, half=0.13)
-    vline(c, "met1", x_gate_a, y_gate, y_one)
-    vline(c, "met1", right_["strips"][1], y_mid, y_one)
-
-    # sources by li up to the logic row's VSS rail
-    # The mcon stays 0.19 clear of the gate cells' tap contacts above it.
-    y_contact = snap(y_logic - 0.18)
-    for x in (left["strips"][0], left["strips"][2], right_["strips"][0], right_["strips"][2]):
-        draw.rect(c, "li", x - LI_HALF, y_mid, x + LI_HALF, y_contact + R["mcon_size"] / 2)
-        draw.li_to_met1(c, x, y_contact, wide="x")
-        vline(c, "met1", x, y_contact - MET1_HALF, y_logic + 0.1, half=0.2)
+    # sources on met2, joined over the row and down to the pair's exits
+    for device, net in ((left_p, "XA"), (right_p, "XB")):
+        outer = (device["strips"][0], device["strips"][-1])
+        for x in outer:
+            draw.li_to_met1(c, x, row_mid, wide="y")
+            draw.via_stack(c, x, row_mid)
+        exit_x = px(mp.strip_x(mp.EXITS["ZERO" if net == "XA" else "ONE"]))
+        hline(c, "met2", row_mid, min(outer[0], exit_x - 0.13), max(outer[1], exit_x + 0.13), half=0.085)
+        vline(c, "met2", exit_x, y_pair + mp.exit_top() - 0.1, row_mid, half=0.13)
+        label(c, net, outer[0], row_mid)
 
     # ==========================================================================
-    # Logic row: cut-off drive, completion and the output latch
+    # Cross-coupled NMOS and resets, mirror images above the PMOS
     # ==========================================================================
 
-    children = {"logic_inv": logic.inv(layout), "logic_inv2": logic.inv(layout, 2),
-                "logic_nand2": logic.nand2(layout),
-                "latch": output_latch.latch(layout)}
-    x = x_logic
-    for name_, nets in LOGIC_ROW:
-        cell.place(children[name_], x, y_logic, nets | {"VDD": "VDD", "VSS": "VSS"})
-        x = snap(x + cell_width(name_))
+    # left: VSS | reset (SAEB) | ZERO | cross (ONE) | VSS, right mirrored
+    left_n = draw.mos(c, "n", snap(x_zero - 1.5 * sd - RESET_L), y_n, NMOS_W, [RESET_L, CROSS_NMOS_L])
+    right_n = draw.mos(c, "n", snap(x_one - 1.5 * sd - CROSS_NMOS_L), y_n, NMOS_W, [CROSS_NMOS_L, RESET_L])
 
-    pads = logic_pads(x_logic, y_logic)
+    # the PMOS inner gate carried up to the NMOS cross gate
+    for pmos, nmos, inner in ((left_p, left_n, -1), (right_p, right_n, 0)):
+        gp = pmos["gates"][inner]
+        draw.rect(c, "poly", gp[0], y_p + CROSS_W, gp[1], y_n)
+
+    # outputs: li from the PMOS drain up to the NMOS drain and down to the
+    # crossing tracks, where ZERO runs below ONE
+    n_mid = snap(y_n + NMOS_W / 2)
+    for x, y_track in ((x_zero, y_zero), (x_one, y_zero)):
+        draw.rect(c, "li", x - LI_HALF, y_track - 0.1, x + LI_HALF, n_mid)
+    draw.li_to_met1(c, x_zero, y_zero, wide="x")
+    draw.li_to_met1(c, x_one, y_one, wide="x")
+    hline(c, "met1", y_zero, x_zero, x_comb_right + 0.07, half=0.07)
+    hline(c, "met1", y_one, x_comb_left - 0.07, x_one, half=0.07)
+    # The ONE side takes the same rise as ZERO's at its far end, so that the
+    # two outputs keep the same met1.
+    vline(c, "met1", x_comb_right, y_zero - 0.07, y_one, half=0.07)
+    vline(c, "met1", x_comb_left, y_zero - 0.07, y_one, half=0.07)
+    label(c, "ZERO", x_zero, y_zero)
+    label(c, "ONE", x_one, y_one)
+
+    # resets: poly above the row to a contact outside, on a met1 SAEB line
+    for nmos, x_comb, outer in ((left_n, x_comb_left, 0), (right_n, x_comb_right, -1)):
+        g = nmos["gates"][outer]
+        draw.rect(c, "poly", g[0], y_n + NMOS_W, g[1], y_saeb)
+        draw.rect(c, "poly", min(g[0], x_comb - 0.165), y_saeb - BAR / 2,
+                  max(g[1], x_comb + 0.165), y_saeb + BAR / 2)
+        draw.poly_contact(c, x_comb, y_saeb, wide="x")
+        draw.li_to_met1(c, x_comb, y_saeb, wide="x")
+    hline(c, "met1", y_saeb, x_tail, x_comb_right, half=0.07)
+
+    # sources by li up to the tap under the logic row's VSS rail, the outer
+    # one along it to the inverter's tap run
+    y_tap = snap(y_logic + logic.VSS_Y)
+    for nmos in (left_n, right_n):
+        xs = (nmos["strips"][0], nmos["strips"][-1])
+        for x in xs:
+            draw.rect(c, "li", x - LI_HALF, n_mid, x + LI_HALF, y_tap + LI_HALF)
+        outer = xs[0] - 0.3 if nmos is left_n else xs[1] + 0.3
+        draw.rect(c, "li", min(xs[0], outer) - LI_HALF, y_tap - LI_HALF,
+                  max(xs[1], outer) + LI_HALF, y_tap + LI_HALF)
+
+    # outputs up to the inverters on met2
+    for x in (x_zero, x_one):
+        draw.li_to_met1(c, x, n_mid, wide="y")
+        draw.via_stack(c, x, n_mid)
+
+    # ==========================================================================
+    # Logic rows: inverters and completion, and the output latch above
+    # ==========================================================================
+
+    children = {"logic_inv": logic.inv(layout), "logic_nand2": logic.nand2(layout)}
+    for x, name_, nets, flip in placed:
+        at = snap(x + cell_width(name_)) if flip else x
+        cell.place(children[name_], at, y_logic, nets | {"VDD": "VDD", "VSS": "VSS"}, flip=flip)
+    cell.place(output_latch.latch(layout), x_latch, y_row2 + logic.HEIGHT,
+               LATCH_NETS | {"VDD": "VDD", "VSS": "VSS"}, mirror=True, flip=True)
+    draw.rect(c, "nwell", x_latch - output_latch.width(), y_logic + logic.HEIGHT,
+              logic_end, y_row2)
+
+    pads = logic_pads(x_zero_strip, y_logic)
     wire = R["met2_width"] / 2
-    lines = {"ZERO": (y_zero, "met2"), "ONE": (y_one, "met1")}
-    for net, points in pads.items():
-        if net in lines:
-            (px, py), = points
-            y_line, layer_ = lines[net]
-            draw.via_stack(c, px, py)
-            if layer_ == "met1":
-                draw.via_stack(c, px, y_line)
-            draw.rect(c, "met2", px - wire, y_line, px + wire, py)
-            continue
-        if net in ("DONE", "DOUT"):
-            (px, py), = points
-            draw.via_stack(c, px, py)
-            draw.rect(c, "met2", px - wire, py, px + wire, y_pins)
-            draw.pin(c, "met2", net, px - wire, y_pins - 0.3, px + wire, y_pins)
-            continue
-        y = logic_track[net]
-        xs_net = [px for px, _ in points] + ([riser[net]] if net in riser else [])
-        hline(c, "met1", y, min(xs_net), max(xs_net))
-        for px, py in points:
-            draw.via_stack(c, px, py)
-            draw.rect(c, "met2", px - wire, py, px + wire, y)
-            draw.via_stack(c, px, y)
+    for net in ("ZERO", "ONE"):
+        (x_pad, y_pad), = pads[net]
+        x_drain = x_zero if net == "ZERO" else x_one
+        draw.via_stack(c, x_pad, y_pad)
+        draw.rect(c, "met2", x_drain - wire, n_mid, x_drain + wire, y_pad)
 
-    # ZERO and ONE lines from the latch to the inverters
-    (zero_pad, _), = pads["ZERO"]
-    (one_pad, _), = pads["ONE"]
-    hline(c, "met2", y_zero, left["strips"][1], max(x_gate_b, zero_pad))
-    hline(c, "met1", y_one, min(x_gate_a, one_pad), right_["strips"][1])
+    # ZEROB and ONEB: met1 along the pad line to the NAND, met2 up to the latch
+    for net in ("ZEROB", "ONEB"):
+        *row, (x_up, y_up) = pads[net]
+        (x_out, y_out), = [pad for pad in row if pad[0] == x_up]
+        (x_nand, _), = [pad for pad in row if pad[0] != x_up]
+        hline(c, "met1", y_out, x_out, x_nand, half=0.07)
+        draw.via_stack(c, x_out, y_out)
+        draw.via_stack(c, x_up, y_up)
+        draw.rect(c, "met2", x_up - wire, y_out, x_up + wire, y_up)
+        label(c, net, snap((x_out + x_nand) / 2), y_out)
+
+    # DONE between the rows to the right, DOUT straight up
+    (x_pad, y_pad), = pads["DONE"]
+    draw.via_stack(c, x_pad, y_pad)
+    draw.rect(c, "met2", x_pad - wire, y_pad, x_pad + wire, y_gap)
+    draw.via_stack(c, x_pad, y_gap)
+    hline(c, "met1", y_gap, x_pad, x_done, half=0.07)
+    draw.via_stack(c, x_done, y_gap)
+    draw.rect(c, "met2", x_done - wire, y_gap, x_done + wire, y_pins)
+    draw.pin(c, "met2", "DONE", x_done - wire, y_pins - 0.3, x_done + wire, y_pins)
+    (x_pad, y_pad), = pads["DOUT"]
+    draw.via_stack(c, x_pad, y_pad)
+    draw.rect(c, "met2", x_pad - wire, y_pad, x_pad + wire, y_pins)
+    draw.pin(c, "met2", "DOUT", x_pad - wire, y_pins - 0.3, x_pad + wire, y_pins)
 
     # ==========================================================================
     # Risers and the pair's buses
     # ==========================================================================
 
-    for net in ("SA", "VREF"):
-        hline(c, "met2", bus(net), riser.get(net, x0 - 1.0), x0)
+    for net in ("SA", "SB"):
+        hline(c, "met2", bus(net), riser["T"], x0)
+    hline(c, "met2", bus("VREF"), x0 - 1.0, x0)
     hline(c, "met2", bus("VIN"), riser["VIN"], x0)
-    hline(c, "met2", bus("SB"), right, riser["SB"])
     vss_x = snap(pr.BAND / 2)
     hline(c, "met2", bus("VSS"), vss_x - 0.16, x0)
     draw.via_stack(c, vss_x, bus("VSS"))
 
-    stops = {"VIN": [bus("VIN"), track["VIN"]], "SA": [bus("SA"), track["SA"]],
-             "SAEB": [y_mt, y_saeb], "SB": [bus("SB"), track["SB"]],
-             "CUTA": [track["CUTA"], logic_track["CUTA"]],
-             "CUTB": [track["CUTB"], logic_track["CUTB"]]}
-    for net, ys in stops.items():
-        x = riser[net]
-        vline(c, "met1", x, min(ys), max(ys), half=0.13)
-        for y in ys:
-            if not (net == "SAEB" and y == y_saeb):
-                draw.via_stack(c, x, y)
+    vline(c, "met1", riser["VIN"], vin_track, bus("VIN"), half=0.13)
+    for y in (vin_track, bus("VIN")):
+        draw.via_stack(c, riser["VIN"], y)
+    vline(c, "met1", riser["T"], bus("SB"), y_t_contact, half=0.13)
+    for y in (bus("SA"), bus("SB")):
+        draw.via_stack(c, riser["T"], y)
+    label(c, "T", riser["T"], snap((bus("SA") + y_t_contact) / 2))
 
     # ==========================================================================
     # Supplies and ports
     # ==========================================================================
 
     # VDD: the tap's met1 up to the pair's ring, and out on met2 to a riser
-    # at the right up to the logic row's rail
+    # at the right up to both logic rows' rails
     x_vdd = snap(right - 0.4)
     vline(c, "met1", x_vdd, tap_y, y_pair + 0.1)
     draw.via_stack(c, x_vdd, tap_y)
     hline(c, "met2", tap_y, x_vdd, x_vdd_out)
     draw.via_stack(c, x_vdd_out, tap_y)
-    rail = snap(y_logic + logic.HEIGHT - logic.RAIL / 2)
-    vline(c, "met1", x_vdd_out, tap_y, rail, half=0.13)
-    hline(c, "met1", rail, logic_end - 0.2, x_vdd_out, half=logic.RAIL / 2)
+    rails = (snap(y_logic + logic.HEIGHT - logic.RAIL / 2), snap(y_row2 + logic.RAIL / 2))
+    vline(c, "met1", x_vdd_out, tap_y, rails[-1], half=0.13)
+    ends = (snap(placed[-1][0] + cell_width(placed[-1][1])), x_latch)
+    for y, x_end in zip(rails, ends):
+        hline(c, "met1", y, x_end - 0.2, x_vdd_out, half=logic.RAIL / 2)
 
-    # VSS: the logic row's rail up to the ring on met2 at two cell boundaries
-    boundaries = [x_logic + cell_width(LOGIC_ROW[0][0]), logic_end - output_latch.width()]
-    for x in boundaries:
-        x = snap(x)
-        draw.via_stack(c, x, snap(y_logic + 0.2))
-        vline(c, "met2", x, snap(y_logic + 0.2), ring_h - pr.BAND / 2, half=0.07)
-        draw.via_stack(c, x, snap(ring_h - pr.BAND / 2))
+    # VSS: both rows' rails out to the ring's left side
+    for y, x_start in ((snap(y_logic + logic.RAIL / 2), placed[0][0]),
+                       (snap(y_row2 + logic.HEIGHT - logic.RAIL / 2), x_latch - output_latch.width())):
+        hline(c, "met1", y, 0.1, x_start + 0.2, half=logic.RAIL / 2)
 
-    # inner nets that benches copy, named for probes under a layout fault
-    label(c, "SA", riser["SA"], snap((bus("SA") + track["SA"]) / 2))
-    label(c, "SB", riser["SB"], snap((bus("SB") + track["SB"]) / 2))
-    label(c, "ZERO", left["strips"][1], y_mid)
-    label(c, "ONE", right_["strips"][1], y_mid)
-
-    draw.pin(c, "met1", "VIN", riser["VIN"] - 0.13, track["VIN"] + 0.3, riser["VIN"] + 0.13, track["VIN"] + 0.6)
-    draw.pin(c, "met1", "SAEB", riser["SAEB"] - 0.13, y_mt + 0.3, riser["SAEB"] + 0.13, y_mt + 0.6)
+    draw.pin(c, "met1", "VIN", riser["VIN"] - 0.13, vin_track + 0.3, riser["VIN"] + 0.13, vin_track + 0.6)
+    draw.pin(c, "met1", "SAEB", x_tail, y_saeb - 0.07, x_tail + 0.3, y_saeb + 0.07)
     draw.pin(c, "met2", "VREF", x0 - 1.0, bus("VREF") - 0.13, x0, bus("VREF") + 0.13)
     draw.pin(c, "met1", "VDD", x_tap0, tap_y - 0.145, x_tap0 + 0.5, tap_y + 0.145)
     draw.pin(c, "met1", "VSS", 1.0, 0, 2.0, pr.BAND)
@@ -441,17 +484,16 @@ def sense_amp(layout, name="sense_amp"):
     # Netlist
     # ==========================================================================
 
-    # switch row: T, SA, T, VDD, T, SB, T; loads share their outer strips
-    cell.device("p", "SA", "CUTA", "T", "VDD", 2 * SWITCH_W, SWITCH_L, values(SWITCH_W, 1, 1.5))
-    cell.device("p", "T", "SAEB", "VDD", "VDD", 2 * SWITCH_W, SWITCH_L, values(SWITCH_W, 1, 1))
-    cell.device("p", "SB", "CUTB", "T", "VDD", 2 * SWITCH_W, SWITCH_L, values(SWITCH_W, 1, 1.5))
+    cell.device("p", "T", "SAEB", "VDD", "VDD", 2 * TAIL_W, TAIL_L, values(TAIL_W, 1, 2))
     for _ in range(BALANCE_COUNT):
         cell.device("p", "VDD", "VIN", "VDD", "VDD", BALANCE_FINGERS * mp.FINGER_W, mp.LENGTH,
                     values(mp.FINGER_W, 1, 1))
-    cell.device("n", "ZERO", "ONE", "VSS", "VSS", LATCH_W, LATCH_L, values(LATCH_W, 0.5, 1))
-    cell.device("n", "ONE", "ZERO", "VSS", "VSS", LATCH_W, LATCH_L, values(LATCH_W, 0.5, 1))
-    cell.device("n", "ZERO", "SAEB", "VSS", "VSS", LATCH_W, RESET_L, values(LATCH_W, 0.5, 1))
-    cell.device("n", "ONE", "SAEB", "VSS", "VSS", LATCH_W, RESET_L, values(LATCH_W, 0.5, 1))
+    cell.device("p", "ZERO", "ONE", "XA", "VDD", 2 * CROSS_W, CROSS_L, values(CROSS_W, 1, 2))
+    cell.device("p", "ONE", "ZERO", "XB", "VDD", 2 * CROSS_W, CROSS_L, values(CROSS_W, 1, 2))
+    cell.device("n", "ZERO", "ONE", "VSS", "VSS", NMOS_W, CROSS_NMOS_L, values(NMOS_W, 0.5, 1))
+    cell.device("n", "ONE", "ZERO", "VSS", "VSS", NMOS_W, CROSS_NMOS_L, values(NMOS_W, 0.5, 1))
+    cell.device("n", "ZERO", "SAEB", "VSS", "VSS", NMOS_W, RESET_L, values(NMOS_W, 0.5, 1))
+    cell.device("n", "ONE", "SAEB", "VSS", "VSS", NMOS_W, RESET_L, values(NMOS_W, 0.5, 1))
     return cell
 
 
