@@ -67,10 +67,11 @@ LOGIC_ROW = (
     ("logic_inv",   {"A": "ONE", "Y": "ONEB"}, True),
 )
 
-# The output latch sits half turned in a second row above the first, its SN
-# right over ONEB and its RN right over ZEROB. DONE leaves between the rows.
+# The output latch sits half turned in a second row on top of the first, the
+# two rows sharing the VDD rail, its SN right over ONEB and its RN right over
+# ZEROB. DONE is a pin on the NAND's output.
 LATCH_NETS = {"SN": "ONEB", "RN": "ZEROB", "DOUT": "DOUT"}
-ROW_GAP = 0.6
+ROW_GAP = 0.0
 
 
 # ==============================================================================
@@ -203,7 +204,6 @@ def sense_amp(layout, name="sense_amp"):
     y_n = snap(y_p + CROSS_W + R["nwell_pdiff_enclosure"] + R["nwell_ndiff_space"])
     y_saeb = snap(y_n + NMOS_W + R["poly_endcap"] + BAR / 2)
     y_logic = snap(y_saeb + 0.45)
-    y_gap = snap(y_logic + logic.HEIGHT + ROW_GAP / 2)
     y_row2 = snap(y_logic + logic.HEIGHT + ROW_GAP)
     y_pins = snap(y_row2 + logic.HEIGHT + 0.5)
     top = snap(y_pins + 0.3)
@@ -217,8 +217,11 @@ def sense_amp(layout, name="sense_amp"):
     placed = logic_place(x_zero_strip)
     x_latch = latch_right(x_zero_strip)
     logic_end = snap(max(placed[-1][0] + cell_width(placed[-1][1]), x_latch))
-    x_done = snap(max(logic_end, right) + 0.3)
-    x_vdd_out = snap(x_done + 0.6)
+    x_bal = snap(x0 + 0.6)
+    fingers = BALANCE_COUNT * BALANCE_FINGERS
+    bal_end = snap(x_bal + fingers * mp.LENGTH + (fingers + 1) * sd)
+    well_right = snap(max(right, bal_end + 0.4))
+    x_vdd_out = snap(max(logic_end, well_right) + 0.4)
     ring_w = snap(x_vdd_out + 0.6 + pr.BAND)
     ring_h = snap(top + pr.BAND)
     if x_tail < pr.BAND + 0.5:
@@ -265,10 +268,6 @@ def sense_amp(layout, name="sense_amp"):
     # n-tap and V_IN balance loads
     # ==========================================================================
 
-    x_bal = snap(x0 + 0.6)
-    fingers = BALANCE_COUNT * BALANCE_FINGERS
-    bal_end = snap(x_bal + fingers * mp.LENGTH + (fingers + 1) * sd)
-    well_right = snap(max(right, bal_end + 0.4))
     x_tap0, x_tap1 = snap(x0 + 0.5), snap(well_right - 0.3)
     draw.tap_strip(c, "n", x_tap0, tap_low, x_tap1, tap_high)
     for x in draw.span(x_tap1 - x_tap0, R["mcon_size"], R["mcon_space"], 0.06):
@@ -396,8 +395,6 @@ def sense_amp(layout, name="sense_amp"):
         cell.place(children[name_], at, y_logic, nets | {"VDD": "VDD", "VSS": "VSS"}, flip=flip)
     cell.place(output_latch.latch(layout), x_latch, y_row2 + logic.HEIGHT,
                LATCH_NETS | {"VDD": "VDD", "VSS": "VSS"}, mirror=True, flip=True)
-    draw.rect(c, "nwell", x_latch - output_latch.width(), y_logic + logic.HEIGHT,
-              logic_end, y_row2)
 
     pads = logic_pads(x_zero_strip, y_logic)
     wire = R["met2_width"] / 2
@@ -418,15 +415,11 @@ def sense_amp(layout, name="sense_amp"):
         draw.rect(c, "met2", x_up - wire, y_out, x_up + wire, y_up)
         label(c, net, snap((x_out + x_nand) / 2), y_out)
 
-    # DONE between the rows to the right, DOUT straight up
+    # DONE on a short met2 pin over the NAND's output, DOUT straight up
     (x_pad, y_pad), = pads["DONE"]
     draw.via_stack(c, x_pad, y_pad)
-    draw.rect(c, "met2", x_pad - wire, y_pad, x_pad + wire, y_gap)
-    draw.via_stack(c, x_pad, y_gap)
-    hline(c, "met1", y_gap, x_pad, x_done, half=0.07)
-    draw.via_stack(c, x_done, y_gap)
-    draw.rect(c, "met2", x_done - wire, y_gap, x_done + wire, y_pins)
-    draw.pin(c, "met2", "DONE", x_done - wire, y_pins - 0.3, x_done + wire, y_pins)
+    draw.rect(c, "met2", x_pad - wire, y_pad, x_pad + wire, y_pad + 0.6)
+    draw.pin(c, "met2", "DONE", x_pad - wire, y_pad, x_pad + wire, y_pad + 0.6)
     (x_pad, y_pad), = pads["DOUT"]
     draw.via_stack(c, x_pad, y_pad)
     draw.rect(c, "met2", x_pad - wire, y_pad, x_pad + wire, y_pins)
