@@ -466,19 +466,18 @@ diffusion included.
 4.1 Circuit
 ~~~~~~~~~~~
 
-The sense amplifier is a dual-reference PMOS current latch. A PMOS tail MT,
-switched by SAEB (the sense enable, active low), feeds node T. Branch A runs
-from T through the cut-off switch MCA to SA and through P1 and P2, both on
-V_IN, to ZERO. Branch B runs through MCB to SB and through P3 on VSS and P4 on
-V_REF to ONE. An NMOS pair cross-couples ZERO and ONE, and NMOS resets gated
-by SAEB hold both at VSS between reads. The decision compares 2·I(V_IN) with
-I(0) + I(V_REF), so ZERO wins for a stored 0 and ONE for a stored 1. Each
-output drives an inverter (ZEROB, ONEB) and a second inverter that drives the
-opposite cut-off switch: CUTA follows ONE and opens MCA, CUTB follows ZERO and
-opens MCB, so the losing branch is cut once the decision is made (design
-review DR2). DONE = NAND(ZEROB, ONEB) rises at the decision, and a NAND
-set-reset latch set by ONEB and reset by ZEROB holds DOUT. The devices are
-listed below.
+The sense amplifier is a dual-reference PMOS current latch that cuts itself
+off. A PMOS tail MT, switched by SAEB (the sense enable, active low), feeds
+node T. P1 and P2, both on V_IN, run from T into node XA, and P3 on VSS and P4
+on V_REF from T into node XB. A cross-coupled PMOS from each of XA and XB
+feeds the outputs ZERO and ONE, and a cross-coupled NMOS and a reset gated by
+SAEB tie each output to VSS. The decision compares 2·I(V_IN) with I(0) +
+I(V_REF), so ZERO wins for a stored 0 and ONE for a stored 1. Once the outputs
+part, the losing side's cross-coupled PMOS has its gate at VDD, so the losing
+branch stops without a cut-off switch or any logic, and no current flows once
+the winner has reached VDD. An inverter on each output (ZEROB, ONEB) sets or
+resets the NAND latch ``latch`` that holds DOUT, and DONE = NAND(ZEROB, ONEB)
+rises at the decision. The devices are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -491,52 +490,111 @@ listed below.
      - input quad in ``matched_pair``, A B B A with a dummy at each end,
        inside an n-tap ring
    * - MT
-     - 3.0 / 0.25
+     - 1.5 / 0.25, two fingers
      - tail, gate SAEB
-   * - MCA, MCB
-     - 3.0 / 0.25
-     - cut-off switches, gates CUTA and CUTB
-   * - balance loads
-     - 8 x 1.0 / 0.25
-     - replicas of P4 with gate V_IN and channel on VDD
-   * - NMOS pair
-     - 1.0 / 0.5
-     - regeneration on ZERO and ONE
+   * - cross-coupled PMOS
+     - 1.0 / 0.25 each, two fingers about the output strip
+     - XA to ZERO with gate ONE, XB to ONE with gate ZERO
+   * - cross-coupled NMOS
+     - 0.42 / 0.3 each
+     - ZERO and ONE to VSS, each gated by the other output
    * - resets
-     - 1.0 / 0.15
+     - 0.42 / 0.15 each
      - ZERO and ONE to VSS while SAEB is high
+   * - balance loads
+     - 7 x 1.0 / 0.25
+     - replicas of P4 with gate V_IN and channel on VDD
    * - gates
      - NMOS 0.42 / 0.15, PMOS 0.42 / 0.25
-     - ``logic.py`` inverters, NAND and the latch; the inverter on ONE and
-       the two cut-off drivers are of strength 2
+     - ``logic.py`` inverters and NAND, and the latch
 
 Every PMOS is 0.25 um long or longer, so the standby rule of architecture 5.4
-holds for all of them. The quad's W·L of 0.25 um2 per device follows
-architecture 5.2.
+holds for all of them. The tail and the cross-coupled devices were sized from
+Monte Carlo runs of the extracted amplifier in the offset bench (section 4.3).
 
-The inverter on ONE is of strength 2 while the one on ZERO is of strength 1.
-Its extra 1.4 fF of gate is a trim on ONE: in a scratch run at ss_cold an ideal
-capacitor of 1 fF on ONE moved offset_frac from -0.239 to -0.086, and 2 fF to
-+0.032, because the decision races ZERO and ONE up from VSS. The NMOS pair,
-the resets and the two inverters on ZERO and ONE sit right above the pair's
-drain exits and are mirror images about the pair's centre, which keeps the
-wiring on ZERO and ONE to 3.96 and 4.42 fF (extraction of ``sense_amp``).
+The layout is 13.68 x 19.33 um with its implants, 264.4 um2 in the ``signoff
+run`` of this landing, against 432.6 um2 for the first amplifier. From the
+bottom it holds the balance loads and an n-tap, the matched pair with the tail
+left of it, the two cross-coupled columns, each a PMOS pair under an NMOS pair,
+mirror images about the pair's centre, and two rows of gates. The inverters and
+the NAND fill the first row, with the inverters at mirror places over the
+output strips, and the latch sits half turned on top of them, sharing the VDD
+rail, with its set and reset inputs right over ONEB and ZEROB. DONE is a met2
+pin over the NAND's output. The only break in the mirror symmetry is where
+ZERO and ONE cross to the other column's gates. ``rules/output_balance.py``
+reads the extracted netlist in ``make balance`` and fails when the wiring
+capacitance of ZERO and ONE differs by more than 0.1 fF. It printed 2.548 and
+2.513 fF in the run of this landing, 0.035 fF apart. No trim is drawn.
 
-The cell is 19.28 x 22.44 um with its implants, 432.6 um2 in the ``signoff
-run`` of the landing, of which the matched pair with its ring takes 52.2 um2.
-Eight of them take about 3,460 um2.
+4.2 Balance of the shared nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-4.2 Offset
+Each amplifier puts one P4 gate on V_REF and P1, P2 and the balance loads on
+its V_IN. The capacitance of each node was measured on the extracted amplifier
+by the charge that a step of 0.1·VDD on the node draws with SAEB high and T at
+its resting voltage (a scratch deck, not committed). The table below gives the
+amplifier's own share of each node, C_R for eight amplifiers on V_REF against
+C_I on one V_IN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_REF, one amplifier (fF)
+     - C_R, eight (fF)
+     - C_I (fF)
+     - C_R / C_I
+   * - tt
+     - 2.77
+     - 22.17
+     - 23.07
+     - 0.961
+   * - ss_cold
+     - 2.81
+     - 22.46
+     - 23.01
+     - 0.976
+   * - ff_cold
+     - 2.78
+     - 22.24
+     - 23.27
+     - 0.956
+   * - ff_hot
+     - 2.75
+     - 21.99
+     - 23.14
+     - 0.950
+
+P4 adds only about 0.6 fF to V_REF, because with T resting at 0.7 to 1.0 V and
+its gate near 0.2 V it is barely inverted, while the balance loads on VDD are
+fully inverted. The 2.16 fF of wiring on V_REF per amplifier therefore carries
+most of C_R. Seven loads put C_R within 5 % of K·C_I at every corner, and six
+would put it 9 % above. When SAEB falls, T jumps by 0.9 to 1.5 V and kicks
+both nodes. In the offset bench without mismatch (a scratch deck built like
+the bench, which reads V_IN and V_REF 0.25 ns after SAEB falls), V_REF rose by
+115 mV at tt, 60 mV at ss_cold, 145 mV at ff_cold and 180 mV at ff_hot, and
+V_IN by 0.504 to 0.510 of that at every corner. The kick into V_IN is
+therefore half the kick into V_REF within 2 %, with the loads on VDD and no
+load on the tail.
+
+The read path must keep this balance. It adds the mux and share-switch
+junctions, the V_IN reset and the wiring to each V_IN and, through eight share
+switches and their dummies, to V_REF. It has to add to V_REF the same
+capacitance that it adds to one V_IN, plus the 0.9 fF by which C_R falls short
+of C_I at tt, or trim the balance loads by the difference.
+
+4.3 Offset
 ~~~~~~~~~~
 
 ``benches/offset.sp`` runs one mismatch sample per run on the extracted
 ``sense_amp``. After a precharge it shares for 0.5 ns, draws a current from
 V_IN for 1.0 ns, fires SAEB and reads the decision on the labelled nets ZERO
 and ONE 2 ns later. The trip is found by bisection on the current over 16 uA
-in 7 steps, a last step of 125 nA or about 3 mV in V_IN, and offset_frac is
-(V_trip - V_CS/2)/V_CS with V_CS the V_IN of the read with nothing drawn. A
-search whose bracket never closes voids the run. The parts that are not drawn
-yet stand in as listed below.
+in 7 steps, and offset_frac is (V_trip - V_CS/2)/V_CS with V_CS the V_IN of
+the read with nothing drawn. The last step of the search is 125 nA, which moves
+V_IN by about 3.3 mV, or 0.015 of V_CS, with the amplifier's own load on V_IN.
+A search whose bracket never closes voids the run. The parts that are not
+drawn yet stand in as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -547,22 +605,22 @@ yet stand in as listed below.
      - 14.2 fF on V_IN (section 3.2), 14.5 fF for the dummy
    * - share switch
      - a kit nfet of 0.84 / 0.15 per group with a 0.42 um dummy on V_IN. The
-       V_REF-side dummies total 2.20 um for the eight switches, sized so that
-       V_REF lands within 0.5 mV of V_IN at tt; the share row of the read path
-       replaces them
+       V_REF-side dummies total 2.20 um for the eight switches, as sized for
+       the first amplifier; the share row of the read path replaces them
    * - the other seven groups
-     - one node with their bitlines, switches, input and balance gates, and
-       their own wiring of 7.66 fF on V_IN and 1.99 fF on V_REF each, as
-       extracted
+     - one node with their bitlines, switches, input gates and seven balance
+       loads each, and their own wiring of 6.71 fF on V_IN and 2.16 fF on
+       V_REF each, as extracted
    * - their amplifiers
-     - seven P4 gates on V_REF whose source and drain follow the amplifier
-       under test's SB and ONE (ideal copies), so that V_REF takes the kick of
-       eight amplifiers firing together
+     - seven P4 gates on V_REF and fourteen input gates on the lumped node,
+       whose sources and drains follow the amplifier under test's T, XA and
+       XB (ideal copies), so that V_REF takes the kick of eight amplifiers
+       firing together
 
 The row sense_offset asks that the mean plus or minus 3 sigma of 50 samples
-lies within -0.40 to 0.40 at tt, ss_cold and ff_hot. The table below was
-printed by ``signoff sim signoff/csrom.toml offset --corner C`` (50 samples)
-on the landed layout, and the same figures come from the CI run.
+lies within -0.40 to 0.40 at tt, ss_cold, ff_cold and ff_hot. The table below
+was printed by ``signoff sim signoff/csrom.toml offset --corner C --samples
+50`` on the landed layout.
 
 .. list-table::
    :header-rows: 1
@@ -575,56 +633,141 @@ on the landed layout, and the same figures come from the CI run.
      - mean - 3 sigma
      - mean + 3 sigma
    * - tt
-     - 0.193 to 0.197
-     - -0.5
-     - 0.041
-     - 0.078
-     - -0.193
-     - 0.276
+     - 0.212 to 0.216
+     - -4.2 to 0.4
+     - -0.034
+     - 0.083
+     - -0.284
+     - 0.216
    * - ss_cold
-     - 0.175 to 0.179
-     - -6.9
-     - -0.064
-     - 0.087
-     - -0.325
-     - 0.198
+     - 0.193 to 0.196
+     - -10.2 to -5.6
+     - -0.042
+     - 0.082
+     - -0.288
+     - 0.204
+   * - ff_cold
+     - 0.232 to 0.236
+     - 6.8 to 11.3
+     - 0.038
+     - 0.084
+     - -0.214
+     - 0.290
    * - ff_hot
-     - 0.211 to 0.214
-     - 3.1
-     - 0.115
-     - 0.071
-     - -0.097
-     - 0.326
+     - 0.232 to 0.235
+     - -0.4 to 3.9
+     - 0.015
+     - 0.084
+     - -0.235
+     - 0.266
 
-V_REF less V_IN is that of the run without mismatch. The row is met at every
-corner, with 0.07 of margin at ff_hot and at ss_cold. The sigma is about 0.08
-of V_CS, or 15 mV, and the mean moves by 0.18 from ss_cold to ff_hot.
+The row is met at every corner with 0.11 of margin, and the worst figure,
+0.290 at ff_cold, is smaller than the first amplifier's 0.368 there. The mean
+moves by only 0.08 from ss_cold to ff_cold. The stand-in share switch leaves
+V_REF up to 11 mV from V_IN at ff_cold, because its V_REF-side dummies were
+sized for the first amplifier at tt.
 
-The fault ``sense_pair_skewed`` adds a third finger to P1 and to P2, so that
-branch A is half as wide again as branch B. It passes DRC and LVS. In runs
-without mismatch it moves offset_frac to 0.34 at tt and 0.12 at ss_cold, and
-at ff_hot it leaves the search's bracket open, which voids the run, so the row
-fails.
+The sizes came from Monte Carlo runs of the extracted amplifier in this
+bench. The first layout, with cross-coupled PMOS of 1.0 / 0.25, cross-coupled
+NMOS of 0.42 / 0.15 and a tail of 1.0 / 0.25, gave a sigma of 0.112 at tt in
+50 samples and missed the row there (mean - 3 sigma -0.417). The cross-coupled
+PMOS then set much of the branch current, as design review DR31 found at
+0.42 / 0.25. With them at 2.0 / 0.25 and a tail of 1.5 / 0.25 the sigma fell
+to 0.096 at tt but stayed at 0.139 at ff_hot. Scratch runs of 24 samples at
+ff_hot on copies of that netlist (not committed) then showed where the spread
+came from: the cross-coupled NMOS four times as wide gave 0.089, the resets
+four times as wide 0.101, the tail twice as wide 0.167, and the cross-coupled
+NMOS at 0.42 / 0.3, half the gate area of the wider pair, 0.092. With those
+NMOS, 32 samples at each corner gave 0.071 to 0.078 with cross-coupled PMOS of
+2.0 / 0.25 and 0.079 to 0.085 with 1.0 / 0.25, so the smaller PMOS were kept.
+Halving them once more, to one finger of 0.5 um, doubled the sigma (0.158
+against 0.081 at tt, 32 samples). Drawing the resets on the inner side of each
+column, which shortened the SAEB line and saved 2.3 fJ, moved the mean at tt by
+-0.05 and raised the sigma to 0.10 in the full row, so the resets stay on the
+outer side.
 
-The balance of the shared nodes follows from the same extraction. V_REF
-carries one P4 gate (2.1 fF at 8.4 fF/um2) and 1.99 fF of wiring per
-amplifier, 33 fF for eight, against 29.7 fF of gate and wiring on each V_IN,
-so C_R is about 1.13·K·C_I before the mux and share junctions of the read path
-are added. Architecture 5.1 asks for 1.0 within 10 %; the read path must close
-the rest. The balance loads sit on VDD and not on the tail, because in the
-first schematic trials tail-coupled loads moved the trip further below V_CS/2
-(offset_frac -0.21 with one and -0.38 with two, against -0.03 with none, at tt
-in a scratch run of an earlier circuit).
+The fault ``sense_pair_skewed`` gives P1 and P2 four fingers each, so that
+branch A is twice as wide as branch B. It passes DRC and LVS, and in the
+offset row it gives mean + 3 sigma of 0.493 at tt and 0.357 at ss_cold and
+leaves the search's bracket open in one of the 50 runs at ff_cold and three at
+ff_hot, so the row fails. The fault of the first landing gave P1 and P2 a
+third finger each. That smaller skew is kept as the case
+``tests/cases/pair_skewed_by_half.patch``. Run through the same row it gives
+0.284 at tt, -0.241 at ss_cold, 0.377 at ff_cold and 0.371 at ff_hot, inside
+the row, so the offset row does not catch it. The extra current of the wider
+branch is largely cancelled by the extra drain capacitance on XA and the
+extra gate charge that kicks V_IN. The case stands in ``signoff/pending`` as a
+known weakness.
 
-4.3 Energy and timing
+4.4 Trip sensitivity to the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trip moves when one output carries more capacitance than the other. The
+table below gives offset_frac without mismatch, as built and with 0.5 fF added
+from ZERO or from ONE to VSS inside the extracted ``sense_amp``. It was run
+from scratch copies of the run folders of ``signoff sim signoff/csrom.toml
+offset --corner C --samples 0``, each copy with one capacitor added to
+``cells.spice`` and with the search lengthened from 7 to 11 steps (0.001 of
+V_CS). The copies without the capacitor gave the same figures as signoff to
+the printed digits. Every trip of the 11-step search lies inside the last
+bracket of the bench's 7-step search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - as built
+     - 0.5 fF on ZERO
+     - 0.5 fF on ONE
+     - ZERO, per fF
+     - ONE, per fF
+   * - tt
+     - -0.031
+     - -0.178
+     - 0.108
+     - -0.29
+     - 0.28
+   * - ss_cold
+     - -0.041
+     - -0.115
+     - 0.039
+     - -0.15
+     - 0.16
+   * - ff_cold
+     - 0.042
+     - -0.118
+     - 0.191
+     - -0.32
+     - 0.30
+   * - ff_hot
+     - 0.018
+     - -0.184
+     - 0.205
+     - -0.40
+     - 0.37
+
+Loading ONE raises the trip and loading ZERO lowers it, by 0.15 to 0.40 of
+V_CS per fF. The 0.035 fF by which ZERO carries more wiring than ONE is worth
+about 0.01 of V_CS, and the 0.1 fF limit of ``make balance`` is worth 0.04 at
+ff_hot. A trim of 0.5 fF would move ss_cold by about half as much as either ff
+corner, so one that centred ss_cold would push ff_cold past its present worst.
+
+4.5 Energy and timing
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/sense.sp`` drives the extracted amplifier from ideal sources, with
-V_REF at 0.1·VDD, V_IN at V_CS and then at 0 V in two cycles, SAEB low for
-4.5 ns in each, and 10 fF on DOUT. It integrates the amplifier's VDD current
-over each whole cycle, decision and reset. The table below was printed by
-``signoff sim signoff/csrom.toml sense --corner C --samples 0`` on the landed
-layout; the bench is not part of CI, because no row reads it.
+V_REF at 0.1·VDD and V_IN at 0.1·VDD for a 1 and at 0 V for a 0. SAEB falls at
+1, 9, 17 and 1025 ns and stays low for 4.5 ns each time: a read of 0 that sets
+the latch, a read of 1, a read of 0, and a read of 1 after 1 us with SAEB
+high. DOUT carries 10 fF. The energy of a read is VDD times the charge drawn
+from VDD over the whole cycle, decision and reset, plus VDD times the charge
+that SAEB takes on its rising edge, less the energy of the output latch. That
+is measured on a replica of ``latch`` on its own supply, driven by copies of
+ONEB and ZEROB. energy_fj is the largest of the three reads. The table below
+was printed by ``signoff sim signoff/csrom.toml sense --corner C --samples
+0`` on the landed layout. The row sense_energy runs the bench at tt in CI, and
+the rows sense_delay, sense_delay_slow and sense_standby hold dout_ns at tt and
+ss_cold and idd_na at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -633,129 +776,184 @@ layout; the bench is not part of CI, because no row reads it.
      - tt
      - ss_cold
      - ff_hot
-   * - energy, read of 1 (fJ)
-     - 277.6
-     - 202.1
-     - 392.0
-   * - energy, read of 0 (fJ)
-     - 239.9
-     - 173.7
-     - 334.8
-   * - SAEB load, per cycle (fJ)
-     - 38.9
-     - 29.5
-     - 49.5
-   * - SAEB to DONE (ps)
-     - 577
-     - 938
-     - 407
-   * - SAEB to the winner at 90 % (ps)
-     - 734 and 658
-     - 1,053 and 912
-     - 649 and 554
-   * - SAEB to DOUT at half the supply (ps)
-     - 927 and 783
-     - 1,527 and 1,279
-     - 800 and 557
-   * - VDD current once settled (uA)
-     - 0.14 and 0.11
-     - 0.13 and 0.10
-     - 0.15 and 0.13
+   * - energy_fj, the largest read (fJ)
+     - 111.1
+     - 78.0
+     - 149.5
+   * - read of 1, read of 0, read after standby (fJ)
+     - 109.5, 110.5, 111.1
+     - 76.7, 77.6, 78.0
+     - 147.9, 149.5, 149.3
+   * - output latch, read of 1 and of 0 (fJ)
+     - 55.1, 21.7
+     - 44.2, 17.1
+     - 67.4, 28.1
+   * - SAEB to DOUT at half the supply, slowest read (ns)
+     - 1.096
+     - 1.846
+     - 0.750
+   * - SAEB to DONE, slowest read (ns)
+     - 0.772
+     - 1.399
+     - 0.503
+   * - VDD current with SAEB high, settled (nA)
+     - 0.64
+     - 0.56
+     - 0.95
+   * - VDD current with SAEB low, settled (nA)
+     - 4.7
+     - 5.0
+     - 7.3
    * - data read right
      - yes
      - yes
      - yes
 
-Pairs of figures are for the read of 1 and the read of 0. DOUT settles within
-the sense phase of architecture 3 at tt (1.0 ns) and within the 2.2 times
-longer phase at ss_cold. DONE rises one gate after ONEB or ZEROB falls, while
-the latch needs two to flip, and DOUT crosses 210 to 380 ps after DONE at tt
-with its 10 fF load. SAE must therefore not end on DONE alone, and the phase
-generator has to add at least the latch's two gate delays.
+SAEB to DOUT is within 1.2 ns at tt and 2.5 ns at ss_cold, and the current with
+SAEB high is within 5 nA at ff_hot. DOUT crosses 0.2 to 0.4 ns after DONE, so
+SAE must still not end on DONE alone, and the phase generator has to add at
+least the latch's two gate delays. The read of 1 is the slowest, because the
+latch sets through three gates and resets through two.
 
-The VDD current is the average over the last part of the window with SAEB low,
-from 2 ns after the winner and DOUT have settled. It is the tail of SA or SB
-decaying through the input devices into the losing node, a charge already
-counted in the energy. The cut-off switch of the losing branch is open and T
-sits at VDD. The losing branch no longer conducts as in
-design review DR2 (10 to 100 uA until SAE fell).
+The energy is 111.1 fJ per decision at tt against the budget of 90 fJ, so the
+row sense_energy stands in ``signoff/pending``. It is less than half of the
+first amplifier's 260 fJ without its latch. The drawn wiring takes 44 fJ of
+it. The same bench on a copy of the extracted netlist with every wiring
+capacitor removed (a scratch run) gave 67.2 fJ, and removing the wiring of one
+group of nets at a time saved the amounts listed below.
 
-The energy was compared once with a node-charge count at tt and 1.8 V: the
-capacitance of each node from the extraction (wiring, gates at 8.4 fF/um2,
-overlap and junctions with the kit's zero-bias values), times its swing, times
-VDD. The swings of T, SA, SB and the losing node were read off the tt
-waveforms of an earlier drawing of the same circuit (a NOR latch, six
-balance loads and equal inverters on ZERO and ONE); every other node swings
-the whole supply. The count is
-listed below for the read of 1.
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - wiring (fF)
+     - saved (fJ)
+   * - ZERO and ONE
+     - 2.55 and 2.51
+     - 12.4
+   * - ZEROB and ONEB
+     - 1.58 and 1.55
+     - 8.7
+   * - SAEB
+     - 2.31
+     - 8.5
+   * - T
+     - 4.33
+     - 6.0
+   * - XA and XB
+     - 2.26 and 2.17
+     - 3.9
+   * - V_IN and V_REF, by their coupling to T and XA
+     - 6.71 and 2.16
+     - 3.9
+   * - DONE
+     - 0.57
+     - 3.1
+
+The parts that cannot shrink without giving up the offset row or the delay
+take most of the rest. The quad is fixed by the offset row, the cross-coupled
+PMOS at half the width doubled the sigma, and a tail of 1.2 um instead of 1.5
+saved 2.4 fJ but slowed DOUT to 1.149 ns at tt. To reach 90 fJ the wiring would
+have to fall to about half, or the inverters and NAND would have to leave the
+outputs, which costs each read about 4.5 fF of ZEROB or ONEB with their fan-out.
+The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - energy_fj at tt (fJ)
+     - outcome
+   * - the first drawing of this circuit, with ZEROB and ONEB on met1 tracks
+       over the first row and the latch beside the inverters
+     - 117.0
+     - offset met, delay 1.097 ns
+   * - the latch half turned on top of the inverters and DONE on a pin over
+       its NAND (landed)
+     - 111.1
+     - offset met, worst 0.290, delay 1.096 ns
+   * - resets and gate contacts on the inner side of each column
+     - 108.8
+     - worst offset 0.380 at tt, not kept
+
+Magic gives T 2.59 um2 of junction where the drawing has 1.47 um2. The
+shorted dummies of the matched pair carry the whole drawn area as their source,
+and every other terminal on T carries its own share as well. At zero bias this
+is about 2.2 fF, worth 3.4 fJ per read in both the bench and the count below.
+
+4.6 Node-charge count
+~~~~~~~~~~~~~~~~~~~~~
+
+The energy was compared once with a node-charge count at tt and 1.8 V. The
+capacitance of each node is its wiring in the extracted netlist, its gates at
+8.4 fF/um2, and its junctions from the extracted ad and pd at the kit's
+zero-bias values (NMOS 1.350 fF/um2, 0.0367 fF/um and 0.238 fF/um at the gate
+edge, PMOS 0.741 fF/um2, 0.0993 fF/um and 0.240 fF/um, from the model cards in
+``models_fet.spice`` scaled by ``parameters_fet_tt.spice``). Each node's rise
+was read from the tt waveforms of the bench's deck, rerun with its node
+voltages written out, and limited to the rails. A node draws C times its rise
+times VDD, and SAEB draws C_SAEB·VDD². The count for the read of 1 is listed
+below.
 
 .. list-table::
    :header-rows: 1
 
    * - node
      - C (fF)
-     - swing (V)
+     - rise (V)
      - energy (fJ)
    * - T
-     - 5.8
+     - 10.54
      - 0.86
-     - 8.9
-   * - SA
-     - 10.7
-     - 0.58
-     - 11.1
-   * - SB
-     - 6.8
-     - 0.98
-     - 12.0
-   * - ONE, the winner
-     - 14.7
-     - 1.80
-     - 47.6
-   * - ZERO, the loser's partial rise
-     - 12.6
-     - 0.82
-     - 18.6
-   * - ONEB, recharged at the reset
-     - 11.8
-     - 1.80
-     - 38.2
-   * - CUTA
-     - 14.7
-     - 1.80
-     - 47.6
-   * - DONE
-     - 1.9
-     - 1.80
+     - 16.4
+   * - XA
+     - 3.71
+     - 0.92
      - 6.2
-   * - latch Q
-     - 3.8
+   * - XB
+     - 3.62
+     - 0.91
+     - 5.9
+   * - ZERO, the loser
+     - 7.90
+     - 0.48
+     - 6.8
+   * - ONE, the winner
+     - 7.86
      - 1.80
-     - 12.2
-   * - DOUT with its 10 fF
-     - 11.7
+     - 25.5
+   * - ZEROB
+     - 4.98
+     - 0.07
+     - 0.6
+   * - ONEB with the latch's input
+     - 4.95
      - 1.80
-     - 38.0
+     - 16.0
+   * - DONE
+     - 1.21
+     - 1.80
+     - 3.9
+   * - NAND internal node
+     - 0.46
+     - 0.10
+     - 0.1
+   * - SAEB
+     - 6.52
+     - 1.80
+     - 21.1
    * - total
      -
      -
-     - 240.4
+     - 102.6
 
-The same count gives 214 fJ for the read of 0 (ZERO wins, ZEROB and CUTB
-swing, QB rises and DOUT falls). Measured over counted is 1.15 and 1.12. The
-count leaves out the current through the NMOS pair while ZERO and ONE rise
-together before they part, and it overstates the junctions at zero bias.
-
-Architecture 5.3 budgets 80 fJ for the eight amplifiers, and design review
-DR3 about 30 fJ for each. The drawn amplifier takes 240 to 280 fJ at tt, about
-2 pJ for eight, which is three times the whole reference macro of 630 fJ. The
-energy ratio row cannot be met with it. The larger parts are the cut-off
-drive (CUTA or CUTB, 48 fJ, of which the 3 um switch gates are 6.3 fF and the
-risers from the logic row 6 to 7 fF), the winner's node (48 fJ), the first
-inverter's output (38 fJ), DOUT's load (38 fJ, the user's) and T, SA and SB
-(32 fJ). The sizing study and the read path must shrink the switches and the
-risers, move the cut-off drive next to the switches, and take the latch and
-DOUT out of every read where the data does not change.
+The same count gives 105.7 fJ for the read of 0. Measured over counted is 1.07
+and 1.05. The count leaves out the current through the cross-coupled pairs
+while both outputs rise together, the crossover current of the gates, and the
+overlap capacitance of the model cards, which would add about 10 fJ, and it
+overstates the junctions at zero bias. Capacitance whose other plate is VDD
+draws its charge when its node falls, so the count puts about 21 fJ in the
+decision that the simulation draws at the reset, but the totals agree.
 
 5. Sign-off time
 ----------------

@@ -46,15 +46,16 @@ part that does.
        falls. Eight amplifiers then draw 0.14 to 1.4 pJ per read against a
        budget of 80 fJ, and the energy ratio reaches 0.7 to 1.6.
      - serious
-     - Cross-coupled inverters on the input drains cut the losing branch at the
-       decision, a completion detector on the outputs ends SAE, and a
-       set-reset stage holds DOUT. The energy per decision is measured on the
-       extracted layout.
+     - A self-cutting current latch: the losing side's cross-coupled PMOS
+       turns off at the decision, a completion output DONE lets the phase
+       generator end SAE, and a set-reset stage holds DOUT. The energy per
+       decision is measured on the extracted layout and held by the row
+       ``sense_energy``.
      - ``benches/sense.sp`` on the extracted ``sense_amp`` at tt, ss_cold
-       and ff_hot (``doc/budget.rst`` section 4.3): once the decision has
-       settled the VDD current is 0.10 to 0.15 uA; the energy per decision
-       is 174 to 392 fJ against the budget, see below
-     - covered
+       and ff_hot (``doc/budget.rst`` section 4.5): once the decision has
+       settled the VDD current is 4.7 to 7.3 nA; the energy per decision is
+       111 fJ at tt against the row's 90 fJ, see below
+     - partly covered
    * - DR3
      - The first energy budget is optimistic. The balanced shared node of 34 to
        39 fF, the pulldown control for 33 gates and the node charges of the
@@ -178,10 +179,10 @@ part that does.
        two gates on each V_IN. With passive balance loads the trip moves from
        0.10 V to about 0.175 V, and a stored 1 keeps only 25 mV of margin.
      - serious
-     - Balance loads on V_IN are MOS gate capacitors with their channel on
-       their own amplifier's tail. They are sized so that each V_IN takes half
-       the kick into V_REF, because the trip sits at V_IN = V_REF/2. The
-       offset bench fires all eight amplifiers through the extracted path.
+     - Balance loads on V_IN are MOS gate capacitors, replicas of P4. They are
+       sized so that each V_IN takes half the kick into V_REF, because the
+       trip sits at V_IN = V_REF/2. The offset bench fires all eight
+       amplifiers through the extracted path.
      - read bench (step 5); the offset bench (step 2) fires the amplifier
        with the seven others' P4 loads following its own nodes, see below
      - partly covered
@@ -286,15 +287,20 @@ because after the switches open the V_REF-side dummies still draw channel
 charge from V_REF alone, eight of them against one on each V_IN. The stand-in
 therefore sizes its V_REF-side dummies at 2.20 um for the eight switches, which
 puts V_REF within 0.5 mV of V_IN at tt, -6.9 mV at ss_cold and +3.1 mV at
-ff_hot. The share row of step 3 must settle this on its own layout. For DR15,
-the same bench fires the amplifier with seven more P4 gates on V_REF following
-its own source and drain. The balance loads were placed on VDD rather than on
-the tail, because tail-coupled loads moved the trip further below V_CS/2 in
-schematic trials; the trip is centred instead by a 1.4 fF gate trim on ONE,
-and the row sense_offset is met at tt, ss_cold and ff_hot. For DR2, the losing
-branch is cut at the decision, but the amplifier takes 240 to 280 fJ per
-decision at tt, eight times the 30 fJ of DR3, so the energy side of DR3 stays
-open with the figures of section 4.3.
+ff_hot. The share row of step 3 must settle this on its own layout. With the
+self-cutting amplifier of the third repair the same stand-in leaves V_REF
+-10.2 to +11.3 mV from V_IN over the four corners (``doc/budget.rst`` section
+4.3). For DR15, the same bench fires the amplifier with seven more P4 gates on
+V_REF and fourteen input gates on the lumped V_IN, following its own T, XA and
+XB. The seven balance loads of each amplifier sit on VDD, and with them the
+kick into V_IN is 0.504 to 0.510 of the kick into V_REF at every corner and
+C_R is 0.95 to 0.98 of K·C_I (section 4.2). In a schematic trial one load
+with its channel on the tail raised that ratio from 0.41 to 0.66, and two to
+0.92, because the tail jumps by up to 1.5 V. For
+DR2, the losing branch cuts itself off and the settled current is a few nA,
+but the amplifier takes 111 fJ per decision at tt against the 90 fJ of its own
+row, so DR2 and the energy side of DR3 stay partly covered with the figures of
+section 4.5.
 
 Two more findings are partly covered. For DR5, the C_BL of the array tile, measured
 by a current ramp while the bitline floats, is recorded in ``doc/budget.rst``
@@ -428,4 +434,103 @@ a review of the first landing. They are kept with the same columns.
        python3-venv by apt where it is missing, and the Makefile takes its
        Python from it.
      - CI on a clean clone with an empty HOME
+     - covered
+
+
+4. Findings from the review of the third landing
+------------------------------------------------
+
+DR29 and DR36 came from measurement, DR30 from the analysis of DR29, and the
+rest from a review of the third landing. They are kept with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 30 15 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - DR29
+     - The first amplifier took 240 to 280 fJ per decision at tt after
+       extraction, about 2 pJ for eight, ten times the four full-swing
+       bitline recharges of the reference.
+     - serious
+     - A self-cutting current latch, with a budget of 90 fJ per decision at tt
+       after extraction, SAEB and completion gate included and output latch
+       excluded, held by the row ``sense_energy`` of the project.
+     - ``benches/sense.sp`` in CI through the row ``sense_energy``:
+       111.1 fJ at tt (``doc/budget.rst`` section 4.5), so the row stands
+       in ``signoff/pending``
+     - partly covered
+   * - DR30
+     - With eight decisions the energy ratio exceeds 1 for any shared energy
+       once one decision costs more than about 11 fJ, so the energy row cannot
+       be met at 32 rows.
+     - serious
+     - The energy row goes the out-of-reach way, and the datasheet gives both
+       energies against rows with the crossing and the 0.60 point.
+     - energy bench and rows curve (step 7)
+     - open
+   * - DR31
+     - In the self-cutting latch a one-sigma threshold step on one
+       cross-coupled PMOS of 0.42 / 0.25 moved the trip by about 0.27 of
+       V_CS, so that pair alone would fail the offset row.
+     - serious
+     - The latch devices are sized from Monte Carlo runs of the whole
+       amplifier: cross-coupled PMOS of 1.0 / 0.25 and cross-coupled NMOS of
+       0.42 / 0.3.
+     - the row ``sense_offset`` in CI, 50 samples at four corners: worst
+       0.290 at ff_cold (``doc/budget.rst`` section 4.3)
+     - covered
+   * - DR32
+     - The trip moves 0.25 to 0.49 of V_CS per fF on one output, so a small
+       imbalance of the two outputs fails the offset row at ss_cold.
+     - serious
+     - The outputs carry the same fan-out and mirror-image wiring, and a check
+       of the extracted netlist holds their wiring within 0.1 fF of each
+       other. No trim is drawn.
+     - ``rules/output_balance.py`` in ``make balance`` (0.035 fF in the run
+       of the landing) with ``tests/test_output_balance.py``, and the trip's
+       sensitivity at four corners (``doc/budget.rst`` section 4.4: 0.15 to
+       0.40 of V_CS per fF)
+     - covered
+   * - DR33
+     - The 90 fJ budget left out the completion gate, the drawn output wiring
+       and the first read after standby, which costs more than back-to-back
+       reads.
+     - minor
+     - The bench counts the completion gate and the drawn wiring, and takes
+       the largest of a read of 1, a read of 0 and a read after 1 us of
+       standby.
+     - ``benches/sense.sp`` and ``tests/test_sense_bench.py`` (each read made
+       the largest in turn, the latch's energy subtracted); 109.5, 110.5
+       and 111.1 fJ for the three reads at tt
+     - covered
+   * - DR34
+     - The crossing formulas left out the control that only the CS-ROM
+       switches, which puts the crossing at about 190 rows at 90 fJ.
+     - minor
+     - The budget carries that control as the term D.
+     - rows curve (step 7)
+     - open
+   * - DR35
+     - With both outputs low the cross-coupled NMOS are off, so an output left
+       high by a read of 1 would stay high and the next stored 0 would read
+       as 1.
+     - minor
+     - A separate NMOS reset gated by SAEB on each output.
+     - ``benches/sense.sp``, whose read of 0 follows a read of 1 and reads
+       right at tt, ss_cold and ff_hot, and ``tests/test_sense_amp.py``
+       (both outputs have their own reset)
+     - covered
+   * - DR36
+     - The offset row sampled tt, ss_cold and ff_hot, but the first
+       amplifier's nominal trip was highest at ff_cold, which went unsampled.
+     - serious
+     - The locked row samples ff_cold too.
+     - the row ``sense_offset`` in CI at tt, ss_cold, ff_cold and ff_hot
+       (``doc/budget.rst`` section 4.3)
      - covered
