@@ -18,7 +18,7 @@ R = RULES
 # Devices (um)
 # ==============================================================================
 
-# tail, two fingers about its VDD strip
+# tail, two fingers about its T strip
 TAIL_W = 0.75
 TAIL_L = 0.25
 
@@ -46,7 +46,7 @@ PORTS = ["VIN", "VREF", "SAEB", "DOUT", "DONE", "VDD", "VSS"]
 
 # The output strips of the two columns lie this far either side of the pair's
 # centre, so that the completion NAND fits between the two inverters above
-# them, and each column's gate contact lies COMB left of its output strip.
+# them, and each column's gate contact lies COMB outside its output strip.
 PAIR_X = 3.5
 COLUMN = 1.84
 COMB = 1.01
@@ -71,7 +71,6 @@ LOGIC_ROW = (
 # two rows sharing the VDD rail, its SN right over ONEB and its RN right over
 # ZEROB. DONE is a pin on the NAND's output.
 LATCH_NETS = {"SN": "ONEB", "RN": "ZEROB", "DOUT": "DOUT"}
-ROW_GAP = 0.0
 
 
 # ==============================================================================
@@ -91,14 +90,6 @@ def label(c, text, x, y):
     c.shapes(draw.layer(c.layout(), "met1", "label")).insert(kdb.DText(text, x, y))
 
 
-def cell_width(name):
-    return output_latch.width() if name == "latch" else logic.width(name)
-
-
-def cell_pins(name):
-    return output_latch.pins() if name == "latch" else logic.pins(name)
-
-
 def logic_place(x_zero):
     """(x of the left edge, name, nets, flip) of each logic cell, the first
     inverter's input at x_zero and the cells abutting."""
@@ -106,7 +97,7 @@ def logic_place(x_zero):
     placed = []
     for name, nets, flip in LOGIC_ROW:
         placed.append((x, name, nets, flip))
-        x = snap(x + cell_width(name))
+        x = snap(x + logic.width(name))
     return placed
 
 
@@ -118,7 +109,7 @@ def zero_strip():
 def latch_right(x_zero):
     """x of the half-turned latch's right edge, its SN over the ONEB pad."""
     x, name, _, flip = logic_place(x_zero)[-1]
-    oneb = cell_width(name) - logic.pins(name)["Y"][0] if flip else logic.pins(name)["Y"][0]
+    oneb = logic.width(name) - logic.pins(name)["Y"][0] if flip else logic.pins(name)["Y"][0]
     return snap(x + oneb + output_latch.pins()["SN"][0])
 
 
@@ -126,12 +117,12 @@ def logic_pads(x_zero, y):
     """Pads of every logic cell on each net, the first row at height y."""
     pads = {}
     for x, name, nets, flip in logic_place(x_zero):
-        width = cell_width(name)
-        for port, (px, py) in cell_pins(name).items():
+        width = logic.width(name)
+        for port, (px, py) in logic.pins(name).items():
             at = width - px if flip else px
             pads.setdefault(nets[port], []).append((snap(x + at), snap(y + py)))
     x_r = latch_right(x_zero)
-    y_top = snap(y + 2 * logic.HEIGHT + ROW_GAP)
+    y_top = snap(y + 2 * logic.HEIGHT)
     for port, (px, py) in output_latch.pins().items():
         pads.setdefault(LATCH_NETS[port], []).append((snap(x_r - px), snap(y_top - py)))
     return pads
@@ -159,9 +150,9 @@ def values(w, drain, source):
 def sense_amp(layout, name="sense_amp"):
     """The amplifier, its completion gate and output latch in a p-tap ring.
 
-    From the bottom: the V_IN balance loads, an n-tap and the tail in one
-    n-well, the matched pair in its n-tap ring, the cross-coupled PMOS, the
-    cross-coupled NMOS with the resets, and the logic row. The two output
+    From the bottom: the V_IN balance loads and an n-tap, the matched pair in
+    its n-tap ring, the cross-coupled PMOS with the tail left of them, the
+    cross-coupled NMOS with the resets, and two rows of gates. The two output
     columns are mirror images about the pair's centre, and the only break in
     the symmetry is where ZERO and ONE cross on their way to the other
     column's gates.
@@ -204,7 +195,7 @@ def sense_amp(layout, name="sense_amp"):
     y_n = snap(y_p + CROSS_W + R["nwell_pdiff_enclosure"] + R["nwell_ndiff_space"])
     y_saeb = snap(y_n + NMOS_W + R["poly_endcap"] + BAR / 2)
     y_logic = snap(y_saeb + 0.45)
-    y_row2 = snap(y_logic + logic.HEIGHT + ROW_GAP)
+    y_row2 = snap(y_logic + logic.HEIGHT)
     y_pins = snap(y_row2 + logic.HEIGHT + 0.5)
     top = snap(y_pins + 0.3)
 
@@ -216,7 +207,7 @@ def sense_amp(layout, name="sense_amp"):
     x_zero_strip = zero_strip()
     placed = logic_place(x_zero_strip)
     x_latch = latch_right(x_zero_strip)
-    logic_end = snap(max(placed[-1][0] + cell_width(placed[-1][1]), x_latch))
+    logic_end = snap(max(placed[-1][0] + logic.width(placed[-1][1]), x_latch))
     x_bal = snap(x0 + 0.6)
     fingers = BALANCE_COUNT * BALANCE_FINGERS
     bal_end = snap(x_bal + fingers * mp.LENGTH + (fingers + 1) * sd)
@@ -391,7 +382,7 @@ def sense_amp(layout, name="sense_amp"):
 
     children = {"logic_inv": logic.inv(layout), "logic_nand2": logic.nand2(layout)}
     for x, name_, nets, flip in placed:
-        at = snap(x + cell_width(name_)) if flip else x
+        at = snap(x + logic.width(name_)) if flip else x
         cell.place(children[name_], at, y_logic, nets | {"VDD": "VDD", "VSS": "VSS"}, flip=flip)
     cell.place(output_latch.latch(layout), x_latch, y_row2 + logic.HEIGHT,
                LATCH_NETS | {"VDD": "VDD", "VSS": "VSS"}, mirror=True, flip=True)
@@ -458,7 +449,7 @@ def sense_amp(layout, name="sense_amp"):
     draw.via_stack(c, x_vdd_out, tap_y)
     rails = (snap(y_logic + logic.HEIGHT - logic.RAIL / 2), snap(y_row2 + logic.RAIL / 2))
     vline(c, "met1", x_vdd_out, tap_y, rails[-1], half=0.13)
-    ends = (snap(placed[-1][0] + cell_width(placed[-1][1])), x_latch)
+    ends = (snap(placed[-1][0] + logic.width(placed[-1][1])), x_latch)
     for y, x_end in zip(rails, ends):
         hline(c, "met1", y, x_end - 0.2, x_vdd_out, half=logic.RAIL / 2)
 
