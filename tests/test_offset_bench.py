@@ -2,19 +2,14 @@
 # test_offset_bench.py    trip search of the offset bench, ideal amplifier
 # ------------------------------------------------------------------------------
 
-import math
-import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, figure, kit_library, reported
 
 BENCH   = ROOT / "benches" / "offset.sp"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 LIMIT   = 0.40
 
 # The search halves 16 uA seven times and draws for 1.0 ns from V_IN, which carries
@@ -54,14 +49,7 @@ CENTRED = "0.5 * V(VREF, VSS)"
 
 def run(folder, threshold, one=True):
     """Return code and output of the bench around a stand-in tripping at threshold."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(kit) / LIBRARY
-    if not library.is_file():
-        pytest.fail(f"no {library}")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
+    library = kit_library()
 
     stand_in = STAND_IN.format(threshold=threshold, edge=EDGE, one="" if one else "*")
     body = BENCH.read_text().split("\n", 1)[1]
@@ -70,23 +58,6 @@ def run(folder, threshold, one=True):
                     f"{stand_in}{body}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
-
-
-def reported(returncode, text):
-    return returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) is not None
-
-
-def figure(text, name):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        pytest.fail(f"{name} printed {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError:
-        pytest.fail(f"{name} = {values[0]}")
-    if not math.isfinite(value):
-        pytest.fail(f"{name} = {values[0]}")
-    return value
 
 
 def offset(folder, threshold):
@@ -165,7 +136,7 @@ def test_missing_probe(tmp_path):
 
 
 # ==============================================================================
-# Tools
+# Tools, for every bench deck that the tests run
 # ==============================================================================
 
 @pytest.mark.parametrize("kit", [None, "/nokit"])
@@ -175,10 +146,10 @@ def test_needs_kit(tmp_path, monkeypatch, kit):
     else:
         monkeypatch.setenv("PDK_ROOT", kit)
     with pytest.raises(pytest.fail.Exception):
-        run(tmp_path, CENTRED)
+        kit_library()
 
 
 def test_needs_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception):
-        run(tmp_path, CENTRED)
+        kit_library()

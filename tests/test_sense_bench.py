@@ -2,19 +2,14 @@
 # test_sense_bench.py    energy, timing and failures of the sense bench
 # ------------------------------------------------------------------------------
 
-import math
-import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, figure, kit_library, reported
 
 BENCH   = ROOT / "benches" / "sense.sp"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 VDD     = 1.8
 C_SAEB  = 2.0
 C_DOUT  = 10.0
@@ -103,14 +98,7 @@ CASES = {
 def deck(folder, c_one, c_zero, after_read, after_standby, c_latch=C_LATCH, dout="DOUT", held="*",
          done=NAND, probe=True):
     """Write the bench around a stand-in amplifier and return the deck's path."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(kit) / LIBRARY
-    if not library.is_file():
-        pytest.fail(f"no {library}")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
+    library = kit_library()
 
     stand_in = STAND_IN.format(c_one=c_one, c_zero=c_zero, after_read=after_read,
                                after_standby=after_standby, c_latch=c_latch, c_saeb=C_SAEB,
@@ -139,25 +127,8 @@ def runs(tmp_path_factory):
     return finished
 
 
-def reported(returncode, text):
-    return returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) is not None
-
-
 def printed(text, name):
     return re.search(rf"^{name}\s*=\s*\S", text, re.M) is not None
-
-
-def figure(text, name):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        pytest.fail(f"{name} printed {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError:
-        pytest.fail(f"{name} = {values[0]}")
-    if not math.isfinite(value):
-        pytest.fail(f"{name} = {values[0]}")
-    return value
 
 
 def figures(runs, name):
@@ -214,23 +185,3 @@ def test_missing_probe(runs):
     returncode, text = runs["no_zerob"]
     assert reported(returncode, text)
     assert not printed(text, "energy_fj")
-
-
-# ==============================================================================
-# Tools
-# ==============================================================================
-
-@pytest.mark.parametrize("kit", [None, "/nokit"])
-def test_needs_kit(tmp_path, monkeypatch, kit):
-    if kit is None:
-        monkeypatch.delenv("PDK_ROOT", raising=False)
-    else:
-        monkeypatch.setenv("PDK_ROOT", kit)
-    with pytest.raises(pytest.fail.Exception):
-        deck(tmp_path, **DEAREST["one"])
-
-
-def test_needs_ngspice(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception):
-        deck(tmp_path, **DEAREST["one"])
