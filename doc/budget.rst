@@ -568,14 +568,14 @@ C_I on one V_IN.
 P4 adds only about 0.6 fF to V_REF, because with T resting at 0.7 to 1.0 V and
 its gate near 0.2 V it is barely inverted, while the balance loads on VDD are
 fully inverted. The 2.16 fF of wiring on V_REF per amplifier therefore carries
-most of C_R. Seven loads put C_R within 5 % of K·C_I at every corner, and six
-would put it 9 % above. When SAEB falls, T jumps by 0.9 to 1.5 V and kicks
-both nodes. In the offset bench without mismatch (a scratch deck built like
-the bench, which reads V_IN and V_REF 0.25 ns after SAEB falls), V_REF rose by
-115 mV at tt, 60 mV at ss_cold, 145 mV at ff_cold and 180 mV at ff_hot, and
-V_IN by 0.504 to 0.510 of that at every corner. The kick into V_IN is
-therefore half the kick into V_REF within 2 %, with the loads on VDD and no
-load on the tail.
+most of C_R. Seven loads put C_R within 5 % of K·C_I at every corner. An
+earlier drawing with six loads put it 9 % above at tt. When SAEB falls, T
+jumps by 0.9 to 1.5 V and kicks both nodes. In the offset bench without
+mismatch (a scratch deck built like the bench, which reads V_IN and V_REF 0.25
+ns after SAEB falls), V_REF rose by 115 mV at tt, 60 mV at ss_cold, 145 mV at
+ff_cold and 180 mV at ff_hot, and V_IN by 0.504 to 0.510 of that at every
+corner. The kick into V_IN is therefore half the kick into V_REF within 2 %,
+with the loads on VDD and no load on the tail.
 
 The read path must keep this balance. It adds the mux and share-switch
 junctions, the V_IN reset and the wiring to each V_IN and, through eight share
@@ -817,10 +817,16 @@ latch sets through three gates and resets through two.
 
 The energy is 111.1 fJ per decision at tt against the budget of 90 fJ, so the
 row sense_energy stands in ``signoff/pending``. It is less than half of the
-first amplifier's 260 fJ without its latch. The drawn wiring takes 44 fJ of
-it. The same bench on a copy of the extracted netlist with every wiring
-capacitor removed (a scratch run) gave 67.2 fJ, and removing the wiring of one
-group of nets at a time saved the amounts listed below.
+first amplifier's 260 fJ without its latch. Eight amplifiers take 889 fJ per
+read at tt, against 720 fJ in the budget of architecture 5.3. By the crossing
+formula of that section, (8·E_SA + 63 + D)/4.47 rows with D of 55 to 80 fJ,
+the two macros would cost the same at about 225 to 231 rows with this
+amplifier, against about 190 at 90 fJ and about 500 with the first amplifier.
+
+The drawn wiring takes 44 fJ of the 111. The same bench on a copy of the
+extracted netlist with every wiring capacitor removed (a scratch run) gave
+67.2 fJ, and removing the wiring of one group of nets at a time saved the
+amounts listed below.
 
 .. list-table::
    :header-rows: 1

@@ -302,14 +302,14 @@ but the amplifier takes 111 fJ per decision at tt against the 90 fJ of its own
 row, so DR2 and the energy side of DR3 stay partly covered with the figures of
 section 4.5.
 
-Two more findings are partly covered. For DR5, the C_BL of the array tile, measured
-by a current ramp while the bitline floats, is recorded in ``doc/budget.rst``
-at tt, ss_cold and ff_hot, and the bitline energy there counts the sense-node
-load C_I. The ramp into V_IN during evaluate of a read and the
-``bl_hand_ratio`` row will follow with the read path and the energy bench. For
-DR8, the core-minutes of the sign-off run, the tests and the capacitance bench
-are recorded in each closing note and in ``doc/budget.rst`` section 3, and the
-budget of the whole macro is still open.
+Two more findings are partly covered. For DR5, the C_BL of the array tile,
+measured by a current ramp while the bitline floats, is recorded in
+``doc/budget.rst`` at tt, ss_cold and ff_hot, and the bitline energy there
+counts the sense-node load C_I. The ramp into V_IN during evaluate of a read
+and the ``bl_hand_ratio`` row will follow with the read path and the energy
+bench. For DR8, the core-minutes of the sign-off run, the tests and the
+capacitance bench are recorded in each closing note and in ``doc/budget.rst``
+section 3, and the budget of the whole macro is still open.
 
 
 2. Cases from the second review
