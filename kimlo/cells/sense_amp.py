@@ -301,7 +301,7 @@ def sense_amp(layout, name="sense_amp"):
     draw.rect(c, "nwell", x_tail - R["nwell_pdiff_enclosure"], pair_top - 0.2, right,
               y_p + CROSS_W + R["nwell_pdiff_enclosure"])
 
-    for device, x_comb, gate_net in ((left_p, x_comb_left, "ONE"), (right_p, x_comb_right, "ZERO")):
+    for device, x_comb in ((left_p, x_comb_left), (right_p, x_comb_right)):
         ga, gb = device["gates"][0], device["gates"][-1]
         draw.rect(c, "poly", min(ga[0], x_comb - 0.165), y_one - BAR / 2,
                   max(gb[1], x_comb + 0.165), y_one + BAR / 2)
