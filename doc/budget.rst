@@ -524,7 +524,8 @@ pin over the NAND's output. The only break in the mirror symmetry is where
 ZERO and ONE cross to the other column's gates. ``rules/output_balance.py``
 reads the extracted netlist in ``make balance`` and fails when the wiring
 capacitance of ZERO and ONE differs by more than 0.1 fF. It printed 2.548 and
-2.513 fF in the run of this landing, 0.035 fF apart. No trim is drawn.
+2.513 fF in the run of this landing, 0.035 fF apart, and a separate
+scratch sum of the same netlist gave the same figures. No trim is drawn.
 
 4.2 Balance of the shared nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -575,7 +576,10 @@ mismatch (a scratch deck built like the bench, which reads V_IN and V_REF 0.25
 ns after SAEB falls), V_REF rose by 115 mV at tt, 60 mV at ss_cold, 145 mV at
 ff_cold and 180 mV at ff_hot, and V_IN by 0.504 to 0.510 of that at every
 corner. The kick into V_IN is therefore half the kick into V_REF within 2 %,
-with the loads on VDD and no load on the tail.
+with the loads on VDD and no load on the tail. As a second figure, a hand
+count of C_I at tt gives 14.7 fF for the seven loads at 8.4 fF/um2, 6.71 fF of
+wiring and about 1.2 fF for P1 and P2 at P4's 0.6 fF each, 22.6 fF against the
+23.07 fF measured.
 
 The read path must keep this balance. It adds the mux and share-switch
 junctions, the V_IN reset and the wiring to each V_IN and, through eight share
