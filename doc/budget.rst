@@ -570,16 +570,17 @@ P4 adds only about 0.6 fF to V_REF, because with T resting at 0.7 to 1.0 V and
 its gate near 0.2 V it is barely inverted, while the balance loads on VDD are
 fully inverted. The 2.16 fF of wiring on V_REF per amplifier therefore carries
 most of C_R. Seven loads put C_R within 5 % of K·C_I at every corner. An
-earlier drawing with six loads put it 9 % above at tt. When SAEB falls, T
-jumps by 0.9 to 1.5 V and kicks both nodes. In the offset bench without
-mismatch (a scratch deck built like the bench, which reads V_IN and V_REF 0.25
-ns after SAEB falls), V_REF rose by 115 mV at tt, 60 mV at ss_cold, 145 mV at
-ff_cold and 180 mV at ff_hot, and V_IN by 0.504 to 0.510 of that at every
-corner. The kick into V_IN is therefore half the kick into V_REF within 2 %,
-with the loads on VDD and no load on the tail. As a second figure, a hand
-count of C_I at tt gives 14.7 fF for the seven loads at 8.4 fF/um2, 6.71 fF of
-wiring and about 1.2 fF for P1 and P2 at P4's 0.6 fF each, 22.6 fF against the
-23.07 fF measured.
+earlier drawing with six loads put it 9 % above at tt. As a second figure, a
+hand count of C_I at tt gives 14.7 fF for the seven loads at 8.4 fF/um2, 6.71
+fF of wiring and about 1.2 fF for P1 and P2 at P4's 0.6 fF each, 22.6 fF
+against the 23.07 fF measured.
+
+When SAEB falls, T jumps by 0.9 to 1.5 V and kicks both nodes. In the offset
+bench without mismatch (a scratch deck built like the bench, which reads V_IN
+and V_REF 0.25 ns after SAEB falls), V_REF rose by 115 mV at tt, 60 mV at
+ss_cold, 145 mV at ff_cold and 180 mV at ff_hot, and V_IN by 0.504 to 0.510 of
+that at every corner. The kick into V_IN is therefore half the kick into V_REF
+within 2 %, with the loads on VDD and no load on the tail.
 
 The read path must keep this balance. It adds the mux and share-switch
 junctions, the V_IN reset and the wiring to each V_IN and, through eight share
