@@ -969,9 +969,8 @@ decision that the simulation draws at the reset, but the totals agree.
 5. Sign-off time
 ----------------
 
-The times below were taken on the 8-core development machine at the landing
-of the sense amplifier, each from one run of the step alone, except where a
-row says otherwise.
+The times below were taken on the 8-core development machine. The rows marked
+as from an earlier landing were not run again for this one.
 
 .. list-table::
    :header-rows: 1
@@ -979,47 +978,47 @@ row says otherwise.
    * - step
      - wall time (s)
      - CPU time (s)
-   * - ``make build``
+   * - ``make build`` (earlier landing)
      - 0.5
      - 0.4
-   * - unit tests (342, of which 15 run ngspice on the offset bench)
-     - 45.0
-     - 44.8
+   * - unit tests (371, in the CI run below)
+     - 45.4
+     - about 45
    * - ``make budget`` on all 8 cores (at the tile's landing)
      - 34.6
      - 67.7
    * - ``make budget`` on cores 0 and 1 (at the tile's landing)
      - 36.2
      - 67.7
-   * - ``make contents`` (extraction of the array and the check)
+   * - ``make contents`` (extraction of the array and the check, earlier
+       landing)
      - 2.8
      - 3.6
-   * - ``make rings``
-     - 0.6
-     - 0.6
-   * - ``signoff run signoff/csrom.toml`` on cores 2 to 7, beside the next
-       row
-     - 1,313
-     - 2,409
-   * - ``signoff run signoff/csrom.toml`` on cores 0 and 1, beside the row
-       above
-     - 1,717
-     - 2,286
+   * - the offset row alone, 50 samples at each of four corners
+       (``signoff sim`` runs of section 4.3)
+     - 116
+     - 795
+   * - the spec check of ``signoff run`` in the CI run below
+     - 127
+     -
+   * - the faults check of ``signoff run`` in the CI run below
+     - 678
+     -
    * - ``.ci/run`` on a clean clone with an empty HOME, all 8 cores
-     - 1,188
-     - 2,188
+     - 898
+     - 1,637
 
-The sense amplifier brings the sign-off run from about 38 to about 2,300
-CPU-s. Its offset row runs 150 samples of ``benches/offset.sp`` (138 s wall
-on 8 cores in the CI run, 568 s on cores 0 and 1), and the fault
-``sense_pair_skewed`` runs the row once more, which makes the faults the
-longest check (946 s on 8 cores, 1,148 s on 2). One sample costs about 8
-CPU-s (8.0 alone, 8.5 each in a run of 50 at tt on 8 cores): one model load
-and eight transients of 4.1 ns, at the 8 s of architecture 5.8. A print step
-of 20 ps instead of 5 ps would halve it but moved V_REF less V_IN by 2 mV in a
-trial, so the bench keeps 5 ps. The whole of ``.ci/run`` is about 37
-core-minutes, against the 100 of architecture 5.8, and on 2 cores
-it would take about 31 minutes against the limit of 60.
+The offset row now samples four corners but costs 795 CPU-s against about
+1,200 for three corners with the first amplifier, because one sample takes
+about 4.4 CPU-s instead of 8. The fault ``sense_pair_skewed`` runs the row once
+more on one core, which makes the faults the longest check (678 s). The sense
+bench runs three times in the spec check, once for each of its rows' corners,
+at about 15 CPU-s each, and ``make balance`` adds one extraction of
+``sense_amp`` of a few seconds. The whole of ``.ci/run`` is about 27
+core-minutes, 9 fewer than at the first amplifier's landing, against the 100 of
+architecture 5.8. On 2 cores the faults would still take about 700 s and the
+spec check about 420 s, so the run would end within about 25 minutes against
+the limit of 60.
 
 The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
 1,056 devices, and the faults ``pair_rows_swapped`` and
