@@ -887,10 +887,12 @@ The attempts are listed below.
      - 108.8
      - worst offset 0.380 at tt, not kept
 
-Magic gives T 2.59 um2 of junction where the drawing has 1.47 um2. The
-shorted dummies of the matched pair carry the whole drawn area as their source,
-and every other terminal on T carries its own share as well. At zero bias this
-is about 2.2 fF, worth 3.4 fJ per read in both the bench and the count below.
+Magic gives T 2.59 um2 of junction where the drawing has 1.47 um2. One
+shorted dummy of the matched pair carries the whole drawn area of T as its
+source, and every other terminal on T carries its own share as well. At zero
+bias this is about 2.2 fF more than drawn, and it is in both the bench and the
+count below. In a scratch copy of the extracted netlist with that dummy's
+source cut to its own share, energy_fj fell from 111.1 to 108.3 fJ.
 
 4.6 Node-charge count
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1018,7 +1020,7 @@ at about 15 CPU-s each, and ``make balance`` adds one extraction of
 core-minutes, 9 fewer than at the first amplifier's landing, against the 100 of
 architecture 5.8. On 2 cores the faults would still take about 700 s and the
 spec check about 420 s, so the run would end within about 25 minutes against
-the limit of 60.
+the limit of 60 (an estimate, not run on 2 cores for this landing).
 
 The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
 1,056 devices, and the faults ``pair_rows_swapped`` and
