@@ -124,6 +124,23 @@ def test_unconnected_port_fails():
         parent.place(child, 0, 0, {"BL": "BL"})
 
 
+@pytest.mark.parametrize("mirror, flip, box", [
+    (False, False, (10.0, 20.0, 12.0, 21.0)),
+    (True,  False, (10.0, 19.0, 12.0, 20.0)),
+    (False, True,  (8.0, 20.0, 10.0, 21.0)),
+    (True,  True,  (8.0, 19.0, 10.0, 20.0)),
+])
+def test_place_orientation(mirror, flip, box):
+    layout = new_layout()
+    child = Cell(layout, "child", ["A"])
+    draw.rect(child.cell, "met1", 0, 0, 2, 1)
+    parent = Cell(layout, "parent", ["A"])
+    parent.place(child, 10, 20, {"A": "A"}, mirror=mirror, flip=flip)
+    placed = kdb.Region(parent.cell.begin_shapes_rec(draw.layer(layout, "met1"))).bbox()
+    dbu = layout.dbu
+    assert (placed.left * dbu, placed.bottom * dbu, placed.right * dbu, placed.top * dbu) == pytest.approx(box)
+
+
 def test_cell_drawn_twice_fails():
     layout = new_layout()
     Cell(layout, "twice", [])
