@@ -983,9 +983,9 @@ as from an earlier landing were not run again for this one.
    * - ``make build`` (earlier landing)
      - 0.5
      - 0.4
-   * - unit tests (371, in the CI run below)
-     - 45.4
-     - about 45
+   * - unit tests (372, in the CI run below)
+     - 37.1
+     - about 37
    * - ``make budget`` on all 8 cores (at the tile's landing)
      - 34.6
      - 67.7
@@ -1001,24 +1001,24 @@ as from an earlier landing were not run again for this one.
      - 116
      - 795
    * - the spec check of ``signoff run`` in the CI run below
-     - 127
+     - 94
      -
    * - the faults check of ``signoff run`` in the CI run below
-     - 678
+     - 663
      -
    * - ``.ci/run`` on a clean clone with an empty HOME, all 8 cores
-     - 898
-     - 1,637
+     - 832
+     - 1,496
 
 The offset row now samples four corners but costs 795 CPU-s against about
 1,200 for three corners with the first amplifier, because one sample takes
 about 4.4 CPU-s instead of 8. The fault ``sense_pair_skewed`` runs the row once
-more on one core, which makes the faults the longest check (678 s). The sense
+more on one core, which makes the faults the longest check (663 s). The sense
 bench runs three times in the spec check, once for each of its rows' corners,
 at about 15 CPU-s each, and ``make balance`` adds one extraction of
-``sense_amp`` of a few seconds. The whole of ``.ci/run`` is about 27
-core-minutes, 9 fewer than at the first amplifier's landing, against the 100 of
-architecture 5.8. On 2 cores the faults would still take about 700 s and the
+``sense_amp`` of a few seconds. The whole of ``.ci/run`` is about 25
+core-minutes, 11 fewer than at the first amplifier's landing, against the 100
+of architecture 5.8. On 2 cores the faults would still take about 700 s and the
 spec check about 420 s, so the run would end within about 25 minutes against
 the limit of 60 (an estimate, not run on 2 cores for this landing).
 
