@@ -19,7 +19,8 @@ all: build
 # Python environment
 # ==============================================================================
 
-# Skipped when PYTHON names another interpreter
+# Made before the build, on which every other target waits; skipped when
+# PYTHON names another interpreter
 ifeq ($(PYTHON),$(VENV)/bin/python)
 PYENV   := $(VENV)/installed
 endif
@@ -44,10 +45,10 @@ build: $(PYENV)
 extract: build
 	signoff extract $(CONFIG) $(TILE) $(TILE)_inverted
 
-cbl: $(PYENV) extract
+cbl: extract
 	$(PYTHON) benches/cbl.py $(NETLIST) --out build/cbl $(addprefix --corner ,$(CORNERS))
 
-budget: $(PYENV) cbl
+budget: cbl
 	$(PYTHON) -m kimlo.budget $(addsuffix .txt,$(addprefix build/cbl/,$(CORNERS)))
 
 # ==============================================================================
@@ -57,11 +58,11 @@ budget: $(PYENV) cbl
 extract-array: build
 	signoff extract $(CONFIG) $(ARRAY)
 
-contents: $(PYENV) extract-array
+contents: extract-array
 	$(PYTHON) rules/array_contents.py build/extracted/$(ARRAY).spice $(CONTENTS)
 
 # first, interior and last line of a group, and the dummy, at tt (not in CI)
-cbl-array: $(PYENV) extract-array
+cbl-array: extract-array
 	$(PYTHON) benches/cbl.py --array build/extracted/$(ARRAY).spice --out build/cbl --corner tt \
 		--line BL12 --line BL13 --line BL15 --line BL31 --line BLD
 
@@ -71,7 +72,7 @@ cbl-array: $(PYENV) extract-array
 
 RINGED := sense_amp matched_pair ptap_ring nwell_ring
 
-rings: $(PYENV) build
+rings: build
 	$(PYTHON) rules/guard_rings.py $(addprefix build/gds/,$(addsuffix .gds,$(RINGED)))
 
 # ==============================================================================
@@ -81,14 +82,14 @@ rings: $(PYENV) build
 extract-amp: build
 	signoff extract $(CONFIG) sense_amp
 
-balance: $(PYENV) extract-amp
+balance: extract-amp
 	$(PYTHON) rules/output_balance.py build/extracted/sense_amp.spice ZERO ONE
 
 # ==============================================================================
 # Test and sign-off
 # ==============================================================================
 
-test: $(PYENV) build budget contents rings balance
+test: build budget contents rings balance
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
