@@ -19,8 +19,8 @@ all: build
 # Python environment
 # ==============================================================================
 
-# Made before the build, on which every other target waits; skipped when
-# PYTHON names another interpreter
+# Made before the build, on which every other target waits, and skipped
+# when PYTHON names another interpreter
 ifeq ($(PYTHON),$(VENV)/bin/python)
 PYENV   := $(VENV)/installed
 endif
