@@ -10,7 +10,6 @@ import pytest
 
 from kimlo import draw
 from kimlo.cell import new_layout
-from kimlo.cells import logic
 from kimlo.cells import matched_pair as mp
 from kimlo.cells import sense_amp as sa
 from kimlo.tech import DEVICES

@@ -330,15 +330,15 @@ def sense_amp(layout, name="sense_amp"):
     right_n = draw.mos(c, "n", snap(x_one - 1.5 * sd - CROSS_NMOS_L), y_n, NMOS_W, [CROSS_NMOS_L, RESET_L])
 
     # the PMOS inner gate carried up to the NMOS cross gate
-    for pmos, nmos, inner in ((left_p, left_n, -1), (right_p, right_n, 0)):
+    for pmos, inner in ((left_p, -1), (right_p, 0)):
         gp = pmos["gates"][inner]
         draw.rect(c, "poly", gp[0], y_p + CROSS_W, gp[1], y_n)
 
     # outputs: li from the PMOS drain up to the NMOS drain and down to the
     # crossing tracks, where ZERO runs below ONE
     n_mid = snap(y_n + NMOS_W / 2)
-    for x, y_track in ((x_zero, y_zero), (x_one, y_zero)):
-        draw.rect(c, "li", x - LI_HALF, y_track - 0.1, x + LI_HALF, n_mid)
+    for x in (x_zero, x_one):
+        draw.rect(c, "li", x - LI_HALF, y_zero - 0.1, x + LI_HALF, n_mid)
     draw.li_to_met1(c, x_zero, y_zero, wide="x")
     draw.li_to_met1(c, x_one, y_one, wide="x")
     hline(c, "met1", y_zero, x_zero, x_comb_right + 0.07, half=0.07)
