@@ -22,6 +22,11 @@ CELLS = {
     "latch":                  ("kimlo.cells.latch", "build"),
     "sense_amp":              ("kimlo.cells.sense_amp", "build"),
     "matched_pair":           ("kimlo.cells.matched_pair", "build"),
+    "precharge_row":          ("kimlo.cells.precharge_row", "build"),
+    "column_mux":             ("kimlo.cells.column_mux", "build"),
+    "column_mux_tg":          ("kimlo.cells.column_mux", "build_tg"),
+    "share_row":              ("kimlo.cells.share_row", "build"),
+    "read_slice":             ("kimlo.cells.read_slice", "build"),
 }
 
 # cells programmed from the macro's contents file
