@@ -35,8 +35,11 @@ def kit_library():
 
 
 def reported(returncode, text):
-    """Whether an ngspice run failed or printed an error."""
-    return returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) is not None
+    """Whether an ngspice run failed or printed an error.
+
+    A figure such as errors = 0 is no error message.
+    """
+    return returncode != 0 or re.search(r"^\s*error\b", text, re.M | re.I) is not None
 
 
 def figure(text, name):

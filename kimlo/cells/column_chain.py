@@ -69,7 +69,8 @@ def dummy_x(groups):
 class Chain:
     """Contact rows and gate rows stacked from y0 in a row cell.
 
-    gates holds the net of each gate line, bottom up, and devices maps a
+    gates holds the net of each gate line, bottom up, length one gate
+    length for all or a list with one for each line, and devices maps a
     column's x centre to (first, nets): the column's diffusion runs from
     contact row first over len(nets) contact rows, with nets naming each of
     them, and every gate line between two of its contacts is a device. A
@@ -81,7 +82,9 @@ class Chain:
         self.gates = list(gates)
         self.y0 = y0
         self.devices = dict(devices)
-        self.length = length
+        self.lengths = list(length) if isinstance(length, (list, tuple)) else [length] * len(self.gates)
+        if len(self.lengths) != len(self.gates):
+            raise ValueError(f"{len(self.lengths)} gate lengths for {len(self.gates)} gate lines")
         rows = len(self.gates) + 1
         for x, (first, nets) in self.devices.items():
             if first < 0 or first + len(nets) > rows or len(nets) < 2:
@@ -105,7 +108,7 @@ class Chain:
         self.contacts, self.lines = [y], []
         for g in range(len(self.gates)):
             low = snap(y + LICON / 2 + self.below[g])
-            high = snap(low + self.length)
+            high = snap(low + self.lengths[g])
             self.lines.append((low, high))
             y = snap(high + self.above[g] + LICON / 2)
             self.contacts.append(y)
@@ -163,7 +166,7 @@ class Chain:
                 draw.square(c, "licon", x, self.contacts[row], LICON)
             for g in range(first, first + len(nets) - 1):
                 cell.device(kind, nets[g - first], self.gates[g], nets[g - first + 1], body,
-                            WIDTH, self.length, self.junctions(x, g))
+                            WIDTH, self.lengths[g], self.junctions(x, g))
 
         grow = R["implant_enclosure"]
         bottom = min(self.diffusion(x)[0] for x in self.devices)

@@ -15,7 +15,7 @@ R = RULES
 # ==============================================================================
 
 # precharge of the dummy bitline from VDDCS, gate PCHB
-PRECHARGE_W = 0.84
+PRECHARGE_W = 1.5
 PRECHARGE_L = 0.25
 
 # Column j's pulldown lies under gate line PDj. Neighbouring columns share

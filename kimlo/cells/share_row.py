@@ -19,10 +19,17 @@ R = RULES
 #   column 1: V_IN | CSB dummy | V_IN | CS switch | V_REF
 #   column 2: V_IN | CS switch | V_REF | CSB dummy | V_REF
 #   column 0: VSS | PCH reset | V_IN
-# The switch is the two fingers under CS, 0.84 um in all, and each dummy is
-# half as wide, with both terminals on its side's node, so that it takes back
-# the channel charge that the switch leaves on that side when CS falls.
+# The switch is the two fingers under CS, 0.84 um wide in all, and each
+# dummy has both terminals on its side's node, so that it takes back the
+# channel charge that the switch leaves on that side when CS falls. The
+# eight switches share V_REF, so each one sees a smaller node on that side
+# and leaves about 0.55 of its charge on V_IN. The gate lengths share it out
+# in that ratio, with the V_REF dummy at the shortest length.
 GATES = ["CSB", "CS", "CSB", "PCH"]
+SWITCH_L = 0.175
+DUMMY_VIN_L = 0.195
+DUMMY_VREF_L = 0.15
+LENGTHS = [DUMMY_VIN_L, SWITCH_L, DUMMY_VREF_L, 0.15]
 CHAIN = {1: (0, ["VIN", "VIN", "VREF"]), 2: (1, ["VIN", "VREF", "VREF"]),
          0: (3, ["VSS", "VIN"])}
 
@@ -36,7 +43,7 @@ def chain(groups):
         vin = mux.vin_name(groups, g)
         for j, (first, nets) in CHAIN.items():
             devices[cc.column_x(g, j)] = (first, [vin if net == "VIN" else net for net in nets])
-    return cc.Chain(GATES, devices)
+    return cc.Chain(GATES, devices, LENGTHS)
 
 
 def rail_y(height):
