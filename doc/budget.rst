@@ -248,9 +248,8 @@ the first cell let it move from 0.203 to 0.245 V with their contents, and every
 value lies inside the window of 0.15 to 0.30 V. The extracted wiring
 capacitance is the same at every corner, because the kit's high and low
 capacitance corners change only its capacitor devices, so the ss_cold and
-ff_hot figures carry the device corners alone. The rest of the read-energy
-budget is rewritten from measured node charges once the sense amplifier and
-the read path are drawn.
+ff_hot figures carry the device corners alone. Section 6 rewrites the rest
+of the read-energy budget from the measured amplifier and read path.
 
 3. The whole array
 ------------------
@@ -968,7 +967,361 @@ overstates the junctions at zero bias. Capacitance whose other plate is VDD
 draws its charge when its node falls, so the count puts about 21 fJ in the
 decision that the simulation draws at the reset, but the totals agree.
 
-5. Sign-off time
+5. Read path
+------------
+
+5.1 Circuit and floor plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three rows stand on top of the array and share its column pitch, each drawn
+for any number of groups. Every device in them is an ``nfet_01v8`` of W =
+0.42 um, one per cell column, with its licons in a single column under
+horizontal gate lines that run across all groups. Two neighbouring columns
+share the contact row between their gates. Where a gate line passes a column
+whose diffusion ends next to it, the gap from the contact to the gate grows
+from 0.055 to 0.115 um, so that the diffusion end keeps the 0.075 um
+poly-to-diffusion space. The gate lines end in met1 pads left of the first
+group, and a p-tap run along the bottom of each row ties the bodies to VSS
+through the straps' met1 strips. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices per group
+     - gate lines
+   * - ``precharge_row``
+     - a pulldown from each bitline to VSS, and once per macro a
+       ``pfet_01v8`` of 1.5 / 0.25 um from VDDCS to the dummy bitline in an
+       n-well tied to VDDCS
+     - PD0 to PD3, and PCHB on the right
+   * - ``column_mux``
+     - a pass gate from each bitline to the group's V_IN
+     - Y0 to Y3
+   * - ``column_mux_tg``
+     - the same NMOS, and a ``pfet_01v8`` of 0.42 / 0.25 um in parallel with
+       each in an n-well on VDD, for the reference macro
+     - Y0 to Y3 and YB0 to YB3
+   * - ``share_row``
+     - the share switch, two fingers under CS from V_IN to V_REF, a dummy
+       under CSB with both terminals on V_IN and one with both on V_REF, and
+       the V_IN reset to VSS under PCH
+     - CSB, CS, CSB, PCH
+
+Column j's pulldown sits under PDj, so only the selected column's pulldowns
+are released and its line alone toggles. V_IN leaves the mux up column 0's
+met1 track, which its bitline has left by then, and V_REF leaves each group
+up column 3's track to a met2 rail above the share row, which meets the
+dummy bitline. Every PMOS is 0.25 um long, so the standby rule of
+architecture 5.4 holds for the rows as well. The rows of the 8-group macro
+measure 93.9, 89.1, 108.4 and 196.0 um2 (``precharge_row``,
+``column_mux``, ``share_row``, ``column_mux_tg``) in the ``signoff run`` of
+this landing.
+
+The cell ``read_slice`` holds one group of 32 rows by 4 bitlines with its
+strap, programmed from ``rom/tile_32x4.hex``, the dummy bitline, the three
+rows for one group and ``sense_amp`` with its latch on top. Beside the rows,
+seven replicas of P4 sit on V_REF, with their sources and drains on the ports
+TR and XR, which the bench drives from copies of the amplifier's T and XB,
+so that V_REF carries eight P4 gates kicked as by eight amplifiers. V_REF
+runs from the rail up the left of the amplifier into its V_REF bus, and V_IN
+on met2 from column 0's track into the amplifier's V_IN line. Both are ports
+labelled in the top cell. The slice measures 884.8 um2, and it passes DRC,
+LVS and extraction in ``signoff run`` with the rows.
+
+5.2 Share switch and its dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When CS falls, each switch leaves its channel charge on its two terminals,
+and a dummy that turns on as CSB rises takes charge back from its own node.
+With dummies of half the switch (the switch 0.84 / 0.15 um, each dummy 0.42 /
+0.15 um) V_REF ended 7.3 mV above V_IN at tt, 3.4 mV at ss_cold and 12.9 mV
+at ff_hot in the read bench of section 5.3, run on a scratch copy so built.
+The eight switches share V_REF, so each one sees the smaller node on that
+side and leaves about 0.55 of its charge on V_IN. The lengths therefore share
+out the dummies' charge in that ratio at the least length for the V_REF
+dummy. The switch is 0.175 um long, the V_IN dummy 0.195 um and the V_REF
+dummy 0.15 um, all 0.42 um wide, and the fault ``share_dummies_half_width``
+puts all three back at 0.15 um and must fail the row ``read_path_share``.
+
+The residue depends on the edges. In a scratch deck of one read of the
+extracted slice at tt, with the bench's lumped groups, V_REF ended 0.6 mV
+below V_IN with the two edges together, 18.5 mV below with CSB rising 20 ps
+before CS falls, and 4.2 or 2.0 mV above with CSB 20 or 40 ps late. With both
+edges 100 ps long it ended 3.5 mV above. The phase
+generator must therefore never let CSB rise before CS has fallen. An inverter
+from CS to CSB gives that order.
+
+The first precharge device of 0.84 / 0.25 um recharged V_REF to only 1.42 V
+and 1.39 V of the 1.62 V supply at ss_cold in the bench's 2.1 ns of
+precharge, and V_CS fell to 0.183 V. At 1.5 um V_REF reaches the supply, and
+PCHB takes 8.5 fJ per read at tt instead of 5.2.
+
+5.3 Read bench and results
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/read_path.sp`` drives the extracted slice through three reads from
+ideal pulses with 50 ps edges, one every 7 ns from 1 ns: a 1 on BL2 at row 1,
+a 0 on BL0 at row 5 and a 1 on BL3 at row 2. The column select changes while
+PCH is high and stays on through the next precharge. Each read releases the
+selected column's pulldown and the V_IN reset 0.3 ns into the cycle, shares
+for 0.5 ns, raises the word line for 1.5 ns and holds SAEB low for 2.5 ns,
+wider than the architecture's 1.0 ns so that DOUT settles at ss_cold. The
+other seven groups are lumped, as in the offset bench, from kit devices of
+the rows' sizes and capacitors taken from the extracted array, amplifier,
+rows and slice, each named in the deck. They have their own control sources
+and supply, so that VDD, VDDCS and the control sources of the slice carry
+its own charge alone. The table below was printed by ``signoff run
+signoff/csrom.toml`` in the run of this landing (the same as ``signoff sim
+signoff/csrom.toml read_path --corner C --samples 0``). The rows
+``read_path_vcs``, ``read_path_share`` and ``read_path_errors`` hold the
+first three figures at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V_CS on V_IN when SAEB starts to fall in the read of 1 (V)
+     - 0.248
+     - 0.224
+     - 0.268
+   * - V_REF less V_IN after the share, read of 0 and read of 1 (mV)
+     - -3.7, -3.0
+     - -6.4, -4.9
+     - +0.2, +0.5
+   * - reads wrong (of three)
+     - 0
+     - 0
+     - 0
+   * - V_IN of the 0 when SAEB falls, over V_CS
+     - -0.034
+     - -0.031
+     - -0.037
+   * - capacitance that shares, c_share_ff (fF)
+     - 46.22
+     - 46.69
+     - 45.18
+   * - energy from VDDCS, read of 0 and read of 1 (fJ)
+     - 179.3, 185.0
+     - 146.9, 151.4
+     - 211.8, 219.0
+   * - energy from VDD, read of 0 and read of 1 (fJ)
+     - 113.1, 144.5
+     - 80.6, 105.7
+     - 151.7, 189.0
+   * - VDDCS energy of the read of 1 over M·C·V_CS·VDD
+     - 1.121
+     - 1.118
+     - 1.140
+
+V_CS lies within 0.15 to 0.30 V and V_REF within 6.4 mV of V_IN at all three
+corners, and every read is right. The energy from VDD is the amplifier's and
+its latch's, without the SAEB charge, which the SAEB source pays.
+
+When SAEB falls, T kicks both shared nodes. In a scratch copy of the tt run,
+V_REF rose by 104 mV in the first 0.3 ns of the read of 1, and V_IN by 0.526
+of that in the read of 1 and 0.581 in the read of 0, where the offset bench's
+lumped path gives 0.504 to 0.510 (section 4.2). Because the trip lies at
+V_IN = V_REF/2, the larger share moves the effective trip down by about 0.01
+to 0.035 of V_CS against the offset bench's. The offset row is measured with
+that bench, so this stands in ``signoff/pending`` as a known weakness.
+
+5.4 Capacitance that shares and the VDDCS energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first read the bench drives 2 uA into V_IN for 0.5 ns of evaluate,
+while the cell stores 1, the pulldown is off, the column select is on and
+the share switch is open (design review DR5). c_share_ff is the charge
+delivered over the rise of V_IN, 46.2 fF at tt. It holds the bitline with
+its mux and sense load, and the stored 1's channel and floating source,
+which the share itself does not see. A hand count gives 43.2 fF: the array's
+interior bitline of 14.2 fF (section 3.2), 0.9 fF of bitline wiring in the
+rows, the amplifier's own 23.1 fF (section 4.2), 1.9 fF of V_IN wiring in
+the slice, and about 3.1 fF of mux, reset, switch and dummy devices and the
+selected cell's channel at 8.4 fF/um2 and the junction values of section
+4.6.
+
+The post script ``benches/read_path.py`` divides the VDDCS energy of the read
+of 1 by M·C·V_CS·VDD from ``kimlo/analysis.py``, with M = 8, C = c_share_ff
+and V_CS the V_IN at the end of the share, and prints vddcs_hand_ratio. The
+energy exceeds the hand value by 12 to 14 %. V_IN starts the share 16 mV
+below VSS at tt (a scratch copy of the tt run), because the falling PCH and
+PD couple into it and its bitline once their resets are off, which accounts
+for about 7 %. The V_REF
+dummies take their channel charge from V_REF as CSB rises, and VDDCS pays it
+back in precharge, about 4 %. The lumped groups follow the slice's devices
+but carry their own estimates, so the figure also holds their error. The
+locked row ``bitline_energy_hand`` (0.8 to 1.2) will hold the same ratio on
+the macro in the energy bench.
+
+5.5 Control lines
+~~~~~~~~~~~~~~~~~
+
+The bench also prints the energy that each control source of the slice puts
+into its line on the rising edge in the read of 1, VDD times that charge.
+The table below gives them at tt from the same run, and the projection for
+the 8-group macro. The projection takes eight times the slice's gate part
+(its figure less its wiring in the extracted slice times VDD squared) and
+adds the wiring of the line in the extracted 8-group row, with nothing for
+the route from the phase generator. It is a hand projection, not a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - slice, tt (fJ)
+     - wiring in the slice (fF)
+     - wiring in the 8-group row (fF)
+     - macro, projected (fJ)
+   * - PDj, the released column
+     - 4.24
+     - 0.72
+     - 4.2
+     - 29
+   * - Yj, the new column
+     - 4.06
+     - 0.70
+     - 4.0
+     - 27
+   * - CS
+     - 6.88
+     - 0.62
+     - 3.9
+     - 52
+   * - CSB
+     - 7.12
+     - 1.22
+     - 8.2
+     - 52
+   * - PCH
+     - 3.71
+     - 0.62
+     - 3.7
+     - 26
+   * - PCHB, one device in the macro
+     - 8.48
+     - 0.28
+     - 0.28
+     - 8.5
+   * - word line, one group's cells
+     - 8.45
+     -
+     -
+     -
+   * - SAEB, one amplifier
+     - 19.57
+     -
+     -
+     -
+
+The lines that only the CS-ROM switches (PD, CS, CSB, PCH and PCHB) come to
+about 167 fJ per read in the macro, against the 75 to 100 fJ of bitline
+precharge control and the 200 fJ of phase generator and share, mux and
+enable lines in the hand budget of architecture 5.3. The SAEB charge is
+part of the amplifier's 111 fJ of section 4.5, and the word line is shared
+with the reference.
+
+5.6 Balance of the shared nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+V_CS is 0.248 V at tt where K/(M+K)·VDD is 0.200 V, because V_REF carries
+more than K·C_I. The charge that VDDCS restores, 185.0 fJ over VDD at tt, less
+the dummies' share of section 5.4, over the fall of V_REF from VDD to V_CS,
+puts the whole V_REF node near 63 fF against 46 fF for one V_IN with its
+bitline. Eight share switches and their V_REF dummies put about 10 fF on
+V_REF against 1.2 fF on each V_IN, and V_REF's wiring in the slice (its
+route round the amplifier and the replicas) and the lumped groups' rail and
+amplifier wiring add about 29 fF. V_CS keeps 32 mV from the top of the
+window at ff_hot. The macro's floor plan sets V_REF's wiring, so the balance
+is settled there, by shorter wiring or by balance loads on V_IN. Balanced
+with loads, the share would hold about 66 fF per node at V_CS = 0.20 V, and
+the bitline term would rise from 165 to about 190 fJ by the hand formula.
+
+6. Read energy against the reference
+------------------------------------
+
+This section redoes the budget of architecture 5.3 from the figures
+measured so far: the sense amplifier's energy per decision (section 4.5, node
+charges in section 4.6), the read path's VDDCS energy (section 5.3) and the
+control lines (section 5.5). The parts that are not drawn keep the hand
+values of the architecture's table. The table below lists the energy per
+read at tt by part, with half-ones data for the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - CS-ROM (fJ)
+     - reference (fJ)
+     - source
+   * - bitlines and balance loads
+     - 185
+     - 201
+     - read bench (section 5.3); reference 4 x 15.5 fF x 1.8 V x 1.8 V, the
+       array's bitline with its row wiring, by hand
+   * - sense amplifiers
+     - 889
+     - 20
+     - 8 x 111.1 fJ (section 4.5); reference hand value
+   * - lines only one macro switches
+     - 167
+     - 103
+     - section 5.5; reference 60 fJ of precharge gates (hand) and YB at 8
+       PMOS gates of 1.1 fF and 4.5 fF of wiring in the extracted
+       ``column_mux_tg``
+   * - column selects Y
+     - 27
+     - 27
+     - section 5.5
+   * - output latches
+     - 307
+     - 307
+     - 8 x 38.4 fJ, the mean of a set and a reset of ``latch`` with 10 fF on
+       DOUT (section 4.5)
+   * - word line, row decoder and drivers
+     - 90
+     - 90
+     - hand
+   * - predecoder lines
+     - 60
+     - 100
+     - hand, the CS-ROM with the CRP
+   * - address register and clock
+     - 60
+     - 60
+     - hand
+   * - phase generator's own gates
+     - 100
+     - 100
+     - hand, the same generator in both
+   * - total
+     - 1,885
+     - 1,008
+     -
+
+The projected ratio is 1.87 against the specification's 0.60. With the
+amplifiers taking nothing it would still be 0.99, because the CS-ROM's
+bitline term and the control lines that only it switches (352 fJ) already
+exceed the reference's bitline recharge and its own lines (304 fJ). The
+parts that both macros share come to 644 fJ on the CS-ROM's side, above
+0.60 of the reference's whole 1,008 fJ (605 fJ), so at 32 rows no part of
+the CS-ROM can shrink far enough. The row therefore goes the out-of-reach way
+of architecture 5.3 and design review DR30, with three attempts on the
+energy bench and the best figure printed. The amplifiers would have to take
+less than nothing for the ratio to reach 0.60, and about 1.5 fJ each, against
+111, for it to reach 1.0.
+
+The reference's bitline term grows by about 5.7 fJ per row (4 x 0.44 fF x
+1.8 V x 1.8 V) and the CS-ROM's by about 1.8 fJ (8 x 0.44 fF x 0.248 V x 1.8
+V, times the 1.12 of section 5.4). The CS-ROM's excess of 877 fJ at 32 rows
+would close at about 260 rows by this hand projection, against about 225 to
+231 rows in section 4.5, which took the architecture's hand values for the
+read path.
+
+7. Sign-off time
 ----------------
 
 The times below were taken on the 8-core development machine. The rows marked

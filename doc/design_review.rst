@@ -37,9 +37,10 @@ part that does.
        of every share switch. V_CS is probed on a V_IN that reads 1 when SAE
        rises, with V_REF less V_IN printed beside it. The offset bench carries
        all eight P4 loads on V_REF.
-     - one-group read path after extraction (step 3), read bench (step 5);
-       the offset bench (step 2) runs the share step with a stand-in switch
-       and all eight P4 loads on V_REF, see below
+     - the rows ``read_path_share`` and ``read_path_vcs`` on the extracted
+       ``read_slice`` at tt, ss_cold and ff_hot, and the fault
+       ``share_dummies_half_width``; the read bench of the macro (step 5)
+       is still to come, see below
      - partly covered
    * - DR2
      - The first sense amplifier keeps its losing branch conducting until SAE
@@ -66,8 +67,9 @@ part that does.
        pulldowns are released, every control line switches only when needed,
        and the budget is rewritten from measured node charges before the
        decoders are drawn.
-     - budget rewritten from measured figures (step 3), energy bench (step 7)
-     - open
+     - budget rewritten from measured figures (``doc/budget.rst`` section 6),
+       energy bench (step 7)
+     - partly covered
    * - DR4
      - CS can rise while the old Y[j] is still on and share onto the previous
        bitlines, which lowers V_CS to 0.11 to 0.14 V. If Y[j] goes off
@@ -78,8 +80,11 @@ part that does.
        rises after Y[j] has settled. Y[j] stays on through evaluate, sense and
        the next precharge, and each V_IN has a reset to VSS gated by PCH. The
        read bench alternates words that differ in both row and column bits.
-     - read bench (step 5), one-group read path after extraction (step 3)
-     - open
+     - ``benches/read_path.sp`` on the extracted slice, whose three reads
+       change the column select in precharge (BL2, BL0, BL3) with the V_IN
+       reset; the replica timing of CS comes with the phase generator and
+       the read bench (step 5)
+     - partly covered
    * - DR5
      - A current ramp into V_IN with the macro idle meets either a bitline
        clamped to VSS or C_I alone and gives a C_BL that is far off. Restoring
@@ -90,8 +95,10 @@ part that does.
        mux and sense load) is used in the hand formula and the datasheet, with
        the bitline-only value beside it. The limits of ``bitline_energy_hand``
        are unchanged.
-     - energy bench (step 7), test of the hand analysis (step 1)
-     - partly covered (C_BL of the array tile, see below)
+     - the ramp of ``benches/read_path.sp`` during evaluate of a 1 and its
+       VDDCS energy over M·C·V_CS·VDD (``doc/budget.rst`` section 5.4);
+       the row ``bitline_energy_hand`` comes with the energy bench (step 7)
+     - partly covered
    * - DR6
      - An NMOS column mux in the reference passes a 1 as VDD less a threshold
        and leaves its sense inverter conducting, about 1 pJ more per read at
@@ -279,9 +286,13 @@ part that does.
      - fmax bench (step 5)
      - open
 
-For DR1, the offset bench (``doc/budget.rst`` section 4.2) runs the share
-step with all eight P4 loads on V_REF, but its share switches are kit devices
-standing in for the share row. With half-width dummies on both terminals the
+For DR1, the share row is drawn and its dummies are sized for the way the
+switch's charge splits (DR37). On the extracted ``read_slice``, with seven
+lumped groups, V_REF ends the share 3.7 mV below V_IN at tt, 6.4 mV below at
+ss_cold and 0.5 mV above at ff_hot (``doc/budget.rst`` section 5.3), and V_CS
+is probed on a V_IN that reads 1. The offset bench (``doc/budget.rst``
+section 4.2) still runs the share step with kit devices standing in for the
+share row, and all eight P4 loads on V_REF. With half-width dummies on both terminals the
 stand-in left V_REF about 50 mV above V_IN at tt in a scratch schematic run,
 because after the switches open the V_REF-side dummies still draw channel
 charge from V_REF alone, eight of them against one on each V_IN. The stand-in
@@ -302,14 +313,21 @@ but the amplifier takes 111 fJ per decision at tt against the 90 fJ of its own
 row, so DR2 and the energy side of DR3 stay partly covered with the figures of
 section 4.5.
 
-Two more findings are partly covered. For DR5, the C_BL of the array tile,
-measured by a current ramp while the bitline floats, is recorded in
-``doc/budget.rst`` at tt, ss_cold and ff_hot, and the bitline energy there
-counts the sense-node load C_I. The ramp into V_IN during evaluate of a read
-and the ``bl_hand_ratio`` row will follow with the read path and the energy
-bench. For DR8, the core-minutes of the sign-off run, the tests and the
-capacitance bench are recorded in each closing note and in ``doc/budget.rst``
-section 3, and the budget of the whole macro is still open.
+For DR3, ``doc/budget.rst`` section 6 rebuilds the energy budget from the
+measured amplifier, read path and control lines. The projected ratio is 1.87,
+and 0.99 with amplifiers that take nothing, so the energy row goes the
+out-of-reach way of DR30. For DR4, the slice's three reads change the column
+select while PCH is high, and V_CS at the end of the share is 0.253 V in the
+read after a 1 and 0.248 V in the read after a 0 at tt, 1.9 % apart, where a
+V_IN that kept the last read's charge would put it near 0.32 V. For DR5, the
+bench ramps 2 uA into V_IN for 0.5 ns of evaluate while a stored 1 is read
+and measures 46.2 fF at tt, against 43.2 fF by a hand count. Its VDDCS energy
+is 1.12 to 1.14 times M·C·V_CS·VDD, because V_IN starts the share 16 mV below
+VSS and the V_REF dummies take their channel charge from V_REF. The row
+``bitline_energy_hand`` follows with the energy bench. For DR8, the
+core-minutes of the sign-off run, the tests and the capacitance bench are
+recorded in each closing note and in ``doc/budget.rst`` section 7, and the
+budget of the whole macro is still open.
 
 
 2. Cases from the second review
@@ -534,3 +552,68 @@ rest from a review of the third landing. They are kept with the same columns.
      - the row ``sense_offset`` in CI at tt, ss_cold, ff_cold and ff_hot
        (``doc/budget.rst`` section 4.3)
      - covered
+
+
+5. Findings from the read path
+------------------------------
+
+The findings below came from measurements on the extracted ``read_slice``
+and from scratch probes of it while the read path was drawn. They are kept
+with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 30 15 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - DR37
+     - Found by measurement. With dummies of half the switch, V_REF ended the
+       share 7.3 mV above V_IN at tt, 3.4 mV at ss_cold and 12.9 mV at
+       ff_hot. The eight switches share V_REF, so each one leaves about 0.55
+       of its channel charge on V_IN, and the dummies that assume an even
+       split overcompensate V_REF.
+     - serious
+     - The switch is 0.175 um long, the V_IN dummy 0.195 um and the V_REF
+       dummy 0.15 um, which share out the dummies' charge in that ratio.
+     - the row ``read_path_share`` at tt, ss_cold and ff_hot, and the fault
+       ``share_dummies_half_width``, which puts all three at 0.15 um and is
+       caught at ff_hot
+     - covered
+   * - DR38
+     - Found by a scratch probe. With CSB rising 20 ps before CS falls, V_REF
+       ends 18.5 mV below V_IN at tt, because the dummies then draw charge
+       through a switch that is still on. With CSB 20 to 40 ps late it ends
+       2.0 to 4.2 mV above.
+     - serious
+     - The phase generator must never let CSB rise before CS has fallen,
+       for example by taking CSB from CS through an inverter.
+     - phase generator and read bench (step 5)
+     - open
+   * - DR39
+     - Found by measurement. The first precharge device of 0.84 / 0.25 um
+       recharged V_REF to only 1.42 V of 1.62 V at ss_cold in the bench's
+       2.1 ns of precharge, and V_CS fell to 0.183 V.
+     - minor
+     - The device is 1.5 / 0.25 um, and V_REF reaches the supply in that
+       time; V_CS is 0.224 V at ss_cold.
+     - ``benches/read_path.sp`` at ss_cold; the fmax bench (step 5, DR23)
+       will reject a period that leaves V_CS short
+     - partly covered
+   * - DR40
+     - Found by measurement. In the slice V_REF holds about 63 fF against
+       46 fF on one V_IN with its bitline, so V_CS is 0.248 V at tt against
+       0.20 V and 32 mV from the top of the window at ff_hot, and the kick
+       into V_IN is 0.53 to 0.58 of the kick into V_REF against 0.50 to 0.51
+       in the offset bench's lumped path. The offset row, measured with that
+       path, may then read the trip up to about 0.035 of V_CS too high.
+     - serious
+     - V_REF's wiring, which the macro's floor plan sets, is shortened or
+       balanced by loads on V_IN, and the offset bench moves onto the
+       extracted read path once a sample fits the 8 s of architecture 5.8.
+     - listed in ``signoff/pending`` as a known weakness
+     - open

@@ -4,6 +4,7 @@
 
 from kimlo import draw
 from kimlo.cells import array_strap as st
+from kimlo.cells import rom_array as ra
 from kimlo.cells import rom_cell as rc
 from kimlo.contents import GROUP
 from kimlo.tech import MIN_L, MIN_W, RULES, snap
@@ -44,7 +45,8 @@ CONTACT_X = (-0.34, -0.88)
 # li pad of a contact that joins nothing beside it in its row
 PAD_HALF = 0.18
 
-MET1_HALF = snap(R["mcon_size"] / 2 + R["met1_mcon_enclosure"])
+# met1 along a strip past the centre of the mcon where it ends
+REACH = snap(R["mcon_size"] / 2 + R["met1_mcon_enclosure2"])
 
 
 def column_x(group, j):
@@ -59,7 +61,7 @@ def strap_x(group):
 
 def dummy_x(groups):
     """Centre of the dummy bitline right of the last group."""
-    return snap(groups * GROUP_PITCH + 0.24 + rc.COLUMN / 2)
+    return snap(groups * GROUP_PITCH + ra.DUMMY_GAP + rc.COLUMN / 2)
 
 
 # ==============================================================================
@@ -113,11 +115,6 @@ class Chain:
             y = snap(high + self.above[g] + LICON / 2)
             self.contacts.append(y)
         self.height = snap(y + LICON / 2 + END + MARGIN - y0)
-
-    def net(self, x, row):
-        first, nets = self.devices[x]
-        index = row - first
-        return nets[index] if 0 <= index < len(nets) else None
 
     def diffusion(self, x):
         first, nets = self.devices[x]

@@ -51,6 +51,19 @@ def chain(groups, gates=GATES, output="VIN", length=cc.MIN_L, y0=0.0):
     return cc.Chain(gates, devices, length, y0)
 
 
+def bitlines_to(cell, g, chains):
+    """Every bitline of group g on its contact in each chain, its met1
+    ending on the last chain's."""
+    for j in range(GROUP):
+        x = cc.column_x(g, j)
+        first, nets = CHAIN[j]
+        row = first + nets.index(f"BL{j}")
+        for part in chains:
+            part.li_run(cell, row, x, x)
+            part.mcon(cell, x, row)
+        cc.bitline(cell, x, 0, snap(chains[-1].contacts[row] + cc.REACH))
+
+
 def column_mux(layout, groups=8, name="column_mux"):
     """NMOS pass gates from every bitline to its group's V_IN, gated by Yj.
 
@@ -69,19 +82,12 @@ def column_mux(layout, groups=8, name="column_mux"):
 
     chain_ = chain(groups)
     height = chain_.height
-    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + 0.13)
+    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + R["poly_endcap"])
     places = chain_.draw(cell, "n", 0.0, x_right, "VSS", [cc.strap_x(g) for g in range(groups)])
     chain_.gate_pads(cell, places)
 
     for g in range(groups):
-        # bitlines up to their contacts
-        for j in range(GROUP):
-            x = cc.column_x(g, j)
-            first, nets = CHAIN[j]
-            row = first + nets.index(f"BL{j}")
-            chain_.li_run(cell, row, x, x)
-            chain_.mcon(cell, x, row)
-            cc.bitline(cell, x, 0, snap(chain_.contacts[row] + 0.145))
+        bitlines_to(cell, g, [chain_])
 
         # V_IN rows joined on column 0's track
         x0 = cc.column_x(g, 0)
@@ -89,7 +95,7 @@ def column_mux(layout, groups=8, name="column_mux"):
         chain_.li_run(cell, 3, x0, cc.column_x(g, 3))
         for row in VIN_ROWS:
             chain_.mcon(cell, x0, row)
-        cc.bitline(cell, x0, snap(chain_.contacts[1] - 0.145), height)
+        cc.bitline(cell, x0, snap(chain_.contacts[1] - cc.REACH), height)
         cc.vss_strip(cell, g, 0, height)
 
     x_d = cc.dummy_x(groups)
@@ -128,7 +134,7 @@ def column_mux_tg(layout, groups=8, name="column_mux_tg"):
     lower = chain(groups, GATES, "OUT")
     y_upper = snap(lower.height + WELL_GAP)
     upper = chain(groups, GATES_B, "OUT", PMOS_L, y_upper)
-    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + 0.13)
+    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + R["poly_endcap"])
     straps = [cc.strap_x(g) for g in range(groups)]
     chain_gates = lower.draw(cell, "n", 0.0, x_right, "VSS", straps)
     lower.gate_pads(cell, chain_gates)
@@ -136,15 +142,7 @@ def column_mux_tg(layout, groups=8, name="column_mux_tg"):
     upper.gate_pads(cell, chain_gates)
 
     for g in range(groups):
-        # every bitline up to its PMOS contact, on its NMOS contact on the way
-        for j in range(GROUP):
-            x = cc.column_x(g, j)
-            first, nets = CHAIN[j]
-            row = first + nets.index(f"BL{j}")
-            for part in (lower, upper):
-                part.li_run(cell, row, x, x)
-                part.mcon(cell, x, row)
-            cc.bitline(cell, x, 0, snap(upper.contacts[row] + 0.145))
+        bitlines_to(cell, g, [lower, upper])
 
         # output rows on li to the strap column's met1
         xs = cc.strap_x(g)
@@ -152,7 +150,7 @@ def column_mux_tg(layout, groups=8, name="column_mux_tg"):
             for row in VIN_ROWS:
                 part.li_run(cell, row, xs, cc.column_x(g, row))
                 part.mcon(cell, xs, row)
-        cc.vss_strip(cell, g, snap(lower.contacts[1] - 0.145), snap(upper.contacts[3] + 0.145))
+        cc.vss_strip(cell, g, snap(lower.contacts[1] - cc.REACH), snap(upper.contacts[3] + cc.REACH))
         draw.pin(c, "met1", outs[g], xs - 0.1, upper.contacts[3] - 0.1, xs + 0.1, upper.contacts[3] + 0.1)
 
         # VSS on the strap's tap contact

@@ -104,7 +104,7 @@ def share_row(layout, groups=8, name="share_row"):
         chain_.li_run(cell, 3, x2, x3)
         for row in (2, 3):
             chain_.mcon(cell, x3, row)
-        cc.bitline(cell, x3, snap(chain_.contacts[2] - 0.145), y_rail + 0.1)
+        cc.bitline(cell, x3, snap(chain_.contacts[2] - cc.REACH), y_rail + 0.1)
         draw.via_stack(c, x3, y_rail)
 
         # VSS of the reset from the strap

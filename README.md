@@ -19,6 +19,11 @@ The cells drawn so far are listed below. Everything not yet built or met is list
 | matched_pair | the sense amplifier's PMOS input quad, A B B A in one row with a dummy at each end, inside an nwell_ring | DRC, LVS, extraction, ring check |
 | latch | set-reset output stage holding DOUT, from the static gates of `kimlo/cells/logic.py` | DRC, LVS, extraction |
 | sense_amp | dual-reference PMOS current latch that cuts itself off: tail, matched pair, cross-coupled PMOS and NMOS with their resets, V_IN balance loads, an inverter on each output, the completion output DONE and the output latch, inside a ptap_ring | DRC, LVS, extraction, ring check, output balance, offset, delay and standby rows; its energy row is not met yet |
+| precharge_row | a pulldown to VSS on every bitline under the gate line of its column, and the PMOS that precharges the dummy bitline from VDDCS, for 8 groups | DRC, LVS, extraction |
+| column_mux | an NMOS pass gate from every bitline to its group's V_IN under the gate line of its column, for 8 groups | DRC, LVS, extraction |
+| column_mux_tg | the same mux with a PMOS beside every pass gate, a transmission gate for the full-swing reference macro | DRC, LVS, extraction |
+| share_row | per group the share switch from V_IN to V_REF with a dummy on each side and the V_IN reset, for 8 groups | DRC, LVS, extraction |
+| read_slice | one group of the array with its dummy bitline, the three rows, seven replicas of P4 on V_REF and one sense_amp, with V_IN and V_REF as ports | DRC, LVS, extraction, and the read path rows at tt, ss_cold and ff_hot |
 
 The measured bitline capacitance and the budget are in `doc/budget.rst`, and the design-review findings in `doc/design_review.rst`.
 
@@ -35,4 +40,4 @@ The two commands below build the cells and test them.
 | `make` | makes `.venv` if it is missing and writes every GDS, netlist and pin list into `build/` |
 | `make test` | makes `.venv` if it is missing and runs `make build`, `make budget`, `make contents`, `make rings`, `make balance`, the unit tests and `signoff run signoff/csrom.toml` |
 
-`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `make contents` extracts `rom_array_32x32` and runs `rules/array_contents.py`, which rebuilds every bit from the transistors of the extracted netlist and fails unless all 1,024 match the contents file through the address mapping of `kimlo.contents.place`. The array's contents come from `rom/csrom_32x32.hex`, written by `rom/sine.py`; `make CONTENTS=FILE build contents` programs and checks another file of 128 hex words of 8 bits, and a file with a bad digit, another word count or a word wider than 8 bits is refused before anything is written. `make rings` runs `rules/guard_rings.py`, which fails unless every ptap_ring and nwell_ring in the built sense amplifier and matched pair is a closed loop of tap, contacts and first metal, and every sense amplifier and matched pair sits inside its ring. `make balance` extracts `sense_amp` and runs `rules/output_balance.py`, which fails when the wiring capacitance of its two outputs ZERO and ONE differs by more than 0.1 fF. The sign-off run measures the sense amplifier's offset with `benches/offset.sp`, 50 mismatch samples at each of tt, ss_cold, ff_cold and ff_hot, and its energy per decision, SAEB to DOUT and standby current with `benches/sense.sp` at tt, ss_cold and ff_hot. `make cbl-array` measures five lines of the array at tt and is not part of CI. `.ci/run` installs only the system packages that are missing (ngspice, Magic, netgen-lvs, and python3-venv when `python3 -m venv` cannot work). It then checks that `signoff` is on the path and `PDK_ROOT` is set, and runs `make test`.
+`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `make contents` extracts `rom_array_32x32` and runs `rules/array_contents.py`, which rebuilds every bit from the transistors of the extracted netlist and fails unless all 1,024 match the contents file through the address mapping of `kimlo.contents.place`. The array's contents come from `rom/csrom_32x32.hex`, written by `rom/sine.py`; `make CONTENTS=FILE build contents` programs and checks another file of 128 hex words of 8 bits, and a file with a bad digit, another word count or a word wider than 8 bits is refused before anything is written. `make rings` runs `rules/guard_rings.py`, which fails unless every ptap_ring and nwell_ring in the built sense amplifier and matched pair is a closed loop of tap, contacts and first metal, and every sense amplifier and matched pair sits inside its ring. `make balance` extracts `sense_amp` and runs `rules/output_balance.py`, which fails when the wiring capacitance of its two outputs ZERO and ONE differs by more than 0.1 fF. The sign-off run measures the sense amplifier's offset with `benches/offset.sp`, 50 mismatch samples at each of tt, ss_cold, ff_cold and ff_hot, and its energy per decision, SAEB to DOUT and standby current with `benches/sense.sp` at tt, ss_cold and ff_hot. It reads the extracted `read_slice` with `benches/read_path.sp` at tt, ss_cold and ff_hot, three reads with a change of column select before each, and holds V_CS, V_REF less V_IN after the share and the data read; the post script `benches/read_path.py` prints the VDDCS energy over the hand value of `kimlo/analysis.py`. `make cbl-array` measures five lines of the array at tt and is not part of CI. `.ci/run` installs only the system packages that are missing (ngspice, Magic, netgen-lvs, and python3-venv when `python3 -m venv` cannot work). It then checks that `signoff` is on the path and `PDK_ROOT` is set, and runs `make test`.
