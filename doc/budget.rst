@@ -1261,7 +1261,7 @@ read at tt by part, with half-ones data for the reference.
      - 185
      - 201
      - read bench (section 5.3); reference 4 x 15.5 fF x 1.8 V x 1.8 V, the
-       array's bitline with its row wiring, by hand
+       array's bitline with its row wiring, computed
    * - sense amplifiers
      - 889
      - 20

@@ -196,6 +196,16 @@ class Chain:
                   x_left + max(CONTACT_X) + npc, self.contacts[-1])
         return places
 
+    def draw_nmos(self, cell, groups, last_column=GROUP - 1, pads=True):
+        """The chain as NMOS across the groups, tapped at every strap, its
+        gate lines ending past the last column named and, with pads, each in
+        a labelled met1 pad. Returns the x of each gate line's contact."""
+        x_right = snap(column_x(groups - 1, last_column) + WIDTH / 2 + R["poly_endcap"])
+        places = self.draw(cell, "n", 0.0, x_right, "VSS", [strap_x(g) for g in range(groups)])
+        if pads:
+            self.gate_pads(cell, places)
+        return places
+
     def tap_y(self):
         return snap(self.y0 + TAP_LOW + TAP_H / 2)
 

@@ -82,9 +82,7 @@ def column_mux(layout, groups=8, name="column_mux"):
 
     chain_ = chain(groups)
     height = chain_.height
-    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + R["poly_endcap"])
-    places = chain_.draw(cell, "n", 0.0, x_right, "VSS", [cc.strap_x(g) for g in range(groups)])
-    chain_.gate_pads(cell, places)
+    chain_.draw_nmos(cell, groups)
 
     for g in range(groups):
         bitlines_to(cell, g, [chain_])
@@ -135,11 +133,9 @@ def column_mux_tg(layout, groups=8, name="column_mux_tg"):
     y_upper = snap(lower.height + WELL_GAP)
     upper = chain(groups, GATES_B, "OUT", PMOS_L, y_upper)
     x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + R["poly_endcap"])
-    straps = [cc.strap_x(g) for g in range(groups)]
-    chain_gates = lower.draw(cell, "n", 0.0, x_right, "VSS", straps)
-    lower.gate_pads(cell, chain_gates)
-    chain_gates = upper.draw(cell, "p", 0.0, x_right, "VDD", [VDD_TAP_X], tap_left=snap(VDD_TAP_X - 0.3))
-    upper.gate_pads(cell, chain_gates)
+    lower.draw_nmos(cell, groups)
+    places = upper.draw(cell, "p", 0.0, x_right, "VDD", [VDD_TAP_X], tap_left=snap(VDD_TAP_X - 0.3))
+    upper.gate_pads(cell, places)
 
     for g in range(groups):
         bitlines_to(cell, g, [lower, upper])

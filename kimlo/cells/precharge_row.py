@@ -65,9 +65,7 @@ def precharge_row(layout, groups=8, name="precharge_row"):
 
     chain_ = chain(groups)
     height = chain_.height
-    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + R["poly_endcap"])
-    places = chain_.draw(cell, "n", 0.0, x_right, "VSS", [cc.strap_x(g) for g in range(groups)])
-    chain_.gate_pads(cell, places)
+    chain_.draw_nmos(cell, groups)
 
     # bitlines through the row, their contacts on met1
     for g in range(groups):

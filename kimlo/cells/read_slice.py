@@ -2,8 +2,6 @@
 # read_slice.py    one group's read path from array to output latch
 # ------------------------------------------------------------------------------
 
-import klayout.db as kdb
-
 from kimlo import draw
 from kimlo.cell import Cell
 from kimlo.cells import column_chain as cc

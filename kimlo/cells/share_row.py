@@ -72,8 +72,7 @@ def share_row(layout, groups=8, name="share_row"):
     chain_ = chain(groups)
     height = chain_.height
     y_rail = rail_y(height)
-    x_right = snap(cc.column_x(groups - 1, 2) + cc.WIDTH / 2 + R["poly_endcap"])
-    places = chain_.draw(cell, "n", 0.0, x_right, "VSS", [cc.strap_x(g) for g in range(groups)])
+    places = chain_.draw_nmos(cell, groups, last_column=2, pads=False)
 
     # gate pads, the two CSB lines joined on met1 and labelled once
     pads = {}
