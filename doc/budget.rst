@@ -1336,9 +1336,9 @@ as from an earlier landing were not run again for this one.
    * - ``make build`` (earlier landing)
      - 0.5
      - 0.4
-   * - unit tests (372, in the CI run below)
-     - 37.1
-     - about 37
+   * - unit tests (433, in the CI run below)
+     - 46.8
+     - about 47
    * - ``make budget`` on all 8 cores (at the tile's landing)
      - 34.6
      - 67.7
@@ -1350,30 +1350,37 @@ as from an earlier landing were not run again for this one.
      - 2.8
      - 3.6
    * - the offset row alone, 50 samples at each of four corners
-       (``signoff sim`` runs of section 4.3)
+       (``signoff sim`` runs of section 4.3, earlier landing)
      - 116
      - 795
+   * - one run of the read path bench at tt, ss_cold and ff_hot (the decks
+       of the CI run, run again with ngspice alone)
+     - 14.1, 13.5, 17.4
+     - 13.8, 13.1, 17.0
    * - the spec check of ``signoff run`` in the CI run below
-     - 94
+     - 115
      -
-   * - the faults check of ``signoff run`` in the CI run below
-     - 663
+   * - the faults check of ``signoff run`` in the CI run below, of which
+       ``share_dummies_half_width`` took 54 s on its own core
+     - 774
      -
-   * - ``.ci/run`` on a clean clone with an empty HOME, all 8 cores
-     - 832
-     - 1,496
+   * - ``.ci/run`` on a clean clone of this landing with an empty HOME, all
+       8 cores
+     - 981
+     - 1,889
 
-The offset row now samples four corners but costs 795 CPU-s against about
-1,200 for three corners with the first amplifier, because one sample takes
-about 4.4 CPU-s instead of 8. The fault ``sense_pair_skewed`` runs the row once
-more on one core, which makes the faults the longest check (663 s). The sense
-bench runs three times in the spec check, once for each of its rows' corners,
-at about 15 CPU-s each, and ``make balance`` adds one extraction of
-``sense_amp`` of a few seconds. The whole of ``.ci/run`` is about 25
-core-minutes, 11 fewer than at the first amplifier's landing, against the 100
-of architecture 5.8. On 2 cores the faults would still take about 700 s and the
-spec check about 420 s, so the run would end within about 25 minutes against
-the limit of 60 (an estimate, not run on 2 cores for this landing).
+The offset row samples four corners at about 4.4 CPU-s a sample, and the
+fault ``sense_pair_skewed`` runs the row once more on one core, which makes
+the faults the longest check. The sense bench runs three times in the spec
+check, once for each of its rows' corners, at about 15 CPU-s each, and
+``make balance`` adds one extraction of ``sense_amp`` of a few seconds. The
+read path bench runs once at each of its three corners, about 44 CPU-s in
+all, and its fault builds and runs it again at the three corners. The whole
+of ``.ci/run`` is about 31 core-minutes, 5.7 core-minutes more than the 1,545
+CPU-s of the clean-clone run at the amplifier's landing, against the 100 of
+architecture 5.8. On 2 cores the faults would still take about 800 s and the spec check
+about 480 s, so the run would end within about 25 minutes against the limit
+of 60 (an estimate, not run on 2 cores for this landing).
 
 The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
 1,056 devices, and the faults ``pair_rows_swapped`` and
