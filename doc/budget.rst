@@ -974,9 +974,9 @@ decision that the simulation draws at the reset, but the totals agree.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Three rows stand on top of the array and share its column pitch, each drawn
-for any number of groups. Every device in them is an ``nfet_01v8`` of W =
-0.42 um, one per cell column, with its licons in a single column under
-horizontal gate lines that run across all groups. Two neighbouring columns
+for any number of groups. Every device of their chains is 0.42 um wide, one
+per cell column, with its licons in a single column under horizontal gate
+lines that run across all groups. Two neighbouring columns
 share the contact row between their gates. Where a gate line passes a column
 whose diffusion ends next to it, the gap from the contact to the gate grows
 from 0.055 to 0.115 um, so that the diffusion end keeps the 0.075 um
@@ -1048,13 +1048,13 @@ The residue depends on the edges. In a scratch deck of one read of the
 extracted slice at tt, with the bench's lumped groups, V_REF ended 0.6 mV
 below V_IN with the two edges together, 18.5 mV below with CSB rising 20 ps
 before CS falls, and 4.2 or 2.0 mV above with CSB 20 or 40 ps late. With both
-edges 100 ps long it ended 3.5 mV above. The phase
-generator must therefore never let CSB rise before CS has fallen. An inverter
-from CS to CSB gives that order.
+edges 100 ps long it ended 3.5 mV above. The phase generator must therefore
+never let CSB rise before CS has fallen. An inverter from CS to CSB gives
+that order.
 
 The first precharge device of 0.84 / 0.25 um recharged V_REF to only 1.42 V
 and 1.39 V of the 1.62 V supply at ss_cold in the bench's 2.1 ns of
-precharge, and V_CS fell to 0.183 V. At 1.5 um V_REF reaches the supply, and
+precharge (a scratch copy of the ss_cold run), and V_CS fell to 0.183 V. At 1.5 um V_REF reaches the supply, and
 PCHB takes 8.5 fJ per read at tt instead of 5.2.
 
 5.3 Read bench and results
@@ -1150,9 +1150,8 @@ and V_CS the V_IN at the end of the share, and prints vddcs_hand_ratio. The
 energy exceeds the hand value by 12 to 14 %. V_IN starts the share 16 mV
 below VSS at tt (a scratch copy of the tt run), because the falling PCH and
 PD couple into it and its bitline once their resets are off, which accounts
-for about 7 %. The V_REF
-dummies take their channel charge from V_REF as CSB rises, and VDDCS pays it
-back in precharge, about 4 %. The lumped groups follow the slice's devices
+for about 7 %. The V_REF dummies take their channel charge from V_REF as CSB
+rises, and VDDCS pays it back in precharge, about 4 %. The lumped groups follow the slice's devices
 but carry their own estimates, so the figure also holds their error. The
 locked row ``bitline_energy_hand`` (0.8 to 1.2) will hold the same ratio on
 the macro in the energy bench.
@@ -1378,9 +1377,9 @@ read path bench runs once at each of its three corners, about 44 CPU-s in
 all, and its fault builds and runs it again at the three corners. The whole
 of ``.ci/run`` is about 31 core-minutes, 5.7 core-minutes more than the 1,545
 CPU-s of the clean-clone run at the amplifier's landing, against the 100 of
-architecture 5.8. On 2 cores the faults would still take about 800 s and the spec check
-about 480 s, so the run would end within about 25 minutes against the limit
-of 60 (an estimate, not run on 2 cores for this landing).
+architecture 5.8. On 2 cores the faults would still take about 800 s and the
+spec check about 480 s, so the run would end within about 25 minutes against
+the limit of 60 (an estimate, not run on 2 cores for this landing).
 
 The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
 1,056 devices, and the faults ``pair_rows_swapped`` and

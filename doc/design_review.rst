@@ -292,16 +292,12 @@ lumped groups, V_REF ends the share 3.7 mV below V_IN at tt, 6.4 mV below at
 ss_cold and 0.5 mV above at ff_hot (``doc/budget.rst`` section 5.3), and V_CS
 is probed on a V_IN that reads 1. The offset bench (``doc/budget.rst``
 section 4.2) still runs the share step with kit devices standing in for the
-share row, and all eight P4 loads on V_REF. With half-width dummies on both terminals the
-stand-in left V_REF about 50 mV above V_IN at tt in a scratch schematic run,
-because after the switches open the V_REF-side dummies still draw channel
-charge from V_REF alone, eight of them against one on each V_IN. The stand-in
-therefore sizes its V_REF-side dummies at 2.20 um for the eight switches, which
-puts V_REF within 0.5 mV of V_IN at tt, -6.9 mV at ss_cold and +3.1 mV at
-ff_hot. The share row of step 3 must settle this on its own layout. With the
-self-cutting amplifier of the third repair the same stand-in leaves V_REF
--10.2 to +11.3 mV from V_IN over the four corners (``doc/budget.rst`` section
-4.3). For DR15, the same bench fires the amplifier with seven more P4 gates on
+share row, and all eight P4 loads on V_REF. That stand-in sizes its
+V_REF-side dummies at 2.20 um for the eight switches, and with the
+self-cutting amplifier it leaves V_REF -10.2 to +11.3 mV from V_IN over the
+four corners (``doc/budget.rst`` section 4.3). The drawn share row does not
+need such a trim, and the offset bench's move onto it stands in
+``signoff/pending`` (DR40). For DR15, the same bench fires the amplifier with seven more P4 gates on
 V_REF and fourteen input gates on the lumped V_IN, following its own T, XA and
 XB. The seven balance loads of each amplifier sit on VDD, and with them the
 kick into V_IN is 0.504 to 0.510 of the kick into V_REF at every corner and
