@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from kimlo.tech import DBU, DEVICES, snap
+from kimlo import draw
+from kimlo.tech import DBU, DEVICES, LABELS, PINS, snap
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -88,6 +89,32 @@ class Cell:
         self.count += 1
         wires = " ".join(nets[port] for port in child.ports)
         self.lines.append(f"X{self.count} {wires} {child.name}")
+
+    def pins(self):
+        """{port: (layer name, box)} of the pins drawn in this cell itself."""
+        found = {}
+        for name, (number, datatype) in PINS.items():
+            index = self.layout.find_layer(number, datatype)
+            label = self.layout.find_layer(*LABELS[name])
+            if index is None or label is None:
+                continue
+            texts = [(shape.text_string, shape.text_dpos) for shape in
+                     self.cell.shapes(label).each() if shape.is_text()]
+            for shape in self.cell.shapes(index).each():
+                box = shape.dbox
+                for text, at in texts:
+                    if box.contains(at):
+                        found[text] = (name, box)
+        return found
+
+    def repin(self, child, x, y, names):
+        """Pins of this cell over the pins of a child placed at (x, y),
+        names mapping each child port to this cell's net."""
+        found = child.pins()
+        for port, net in names.items():
+            layer, box = found[port]
+            moved = box.moved(x, y)
+            draw.pin(self.cell, layer, net, moved.left, moved.bottom, moved.right, moved.top)
 
     def subckt(self):
         header = f".subckt {self.name} {' '.join(self.ports)}"

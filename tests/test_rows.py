@@ -163,9 +163,9 @@ def test_slice_replicas_on_vref(slice_):
     assert all(d[:4] == ("XR", "VREF", "TR", "VDD") for d in replicas)
 
 
-def test_pins_found_on_child(slice_):
+def test_pins_found_on_child():
     layout = new_layout()
     row = pre.precharge_row(layout, 1, "one_group")
-    found = rs.pins(row)
+    found = row.pins()
     assert found["PCHB"][0] == "met1"
     assert set(pre.GATES) <= set(found)

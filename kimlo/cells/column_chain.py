@@ -59,6 +59,11 @@ def strap_x(group):
     return snap(group * GROUP_PITCH + st.WIDTH / 2)
 
 
+def line_end(groups, last_column=GROUP - 1):
+    """x where the gate lines end, an end cap past the last column named."""
+    return snap(column_x(groups - 1, last_column) + WIDTH / 2 + R["poly_endcap"])
+
+
 def dummy_x(groups):
     """Centre of the dummy bitline right of the last group."""
     return snap(groups * GROUP_PITCH + ra.DUMMY_GAP + rc.COLUMN / 2)
@@ -151,7 +156,8 @@ class Chain:
         the tap run from tap_left (x_left unless given) to the last column's
         left edge, which keeps its implant off the precharge device's beside
         the row, with an mcon at each x in taps. NMOS sit on a p-tap run and
-        PMOS on an n-tap run inside their well. Returns the x of each gate line's contact.
+        PMOS on an n-tap run inside their well. Returns the x of each gate
+        line's contact.
         """
         c = cell.cell
         half = WIDTH / 2
@@ -200,8 +206,8 @@ class Chain:
         """The chain as NMOS across the groups, tapped at every strap, its
         gate lines ending past the last column named and, with pads, each in
         a labelled met1 pad. Returns the x of each gate line's contact."""
-        x_right = snap(column_x(groups - 1, last_column) + WIDTH / 2 + R["poly_endcap"])
-        places = self.draw(cell, "n", 0.0, x_right, "VSS", [strap_x(g) for g in range(groups)])
+        places = self.draw(cell, "n", 0.0, line_end(groups, last_column), "VSS",
+                           [strap_x(g) for g in range(groups)])
         if pads:
             self.gate_pads(cell, places)
         return places
@@ -229,6 +235,36 @@ class Chain:
 def bitline(cell, x, y0, y1):
     """A bitline's met1 strip, as wide as the array's."""
     draw.rect(cell.cell, "met1", x - rc.BL_WIDTH / 2, y0, x + rc.BL_WIDTH / 2, y1)
+
+
+def bitline_contacts(cell, g, chains, pattern, top=None):
+    """Every bitline of group g on its contact in each chain.
+
+    pattern maps a column to its (first, nets) in the chains. The met1
+    strip runs from the row's bottom to top, or else ends on the last
+    chain's contact.
+    """
+    for j in range(GROUP):
+        x = column_x(g, j)
+        first, nets = pattern[j]
+        row = first + nets.index(f"BL{j}")
+        for part in chains:
+            part.li_run(cell, row, x, x)
+            part.mcon(cell, x, row)
+        bitline(cell, x, 0, snap(chains[-1].contacts[row] + REACH) if top is None else top)
+
+
+def bottom_pins(cell, groups, dummy):
+    """Pins of every bitline, the dummy's if asked, and VSS at the row's bottom."""
+    for g in range(groups):
+        for j in range(GROUP):
+            x = column_x(g, j)
+            draw.pin(cell.cell, "met1", f"BL{g * GROUP + j}", x - 0.13, 0, x + 0.13, 0.3)
+    if dummy:
+        x = dummy_x(groups)
+        draw.pin(cell.cell, "met1", "BLD", x - 0.13, 0, x + 0.13, 0.3)
+    x = strap_x(0)
+    draw.pin(cell.cell, "met1", "VSS", x - 0.1, 0, x + 0.1, 0.3)
 
 
 def vss_strip(cell, group, y0, y1):

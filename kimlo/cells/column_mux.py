@@ -51,19 +51,6 @@ def chain(groups, gates=GATES, output="VIN", length=cc.MIN_L, y0=0.0):
     return cc.Chain(gates, devices, length, y0)
 
 
-def bitlines_to(cell, g, chains):
-    """Every bitline of group g on its contact in each chain, its met1
-    ending on the last chain's."""
-    for j in range(GROUP):
-        x = cc.column_x(g, j)
-        first, nets = CHAIN[j]
-        row = first + nets.index(f"BL{j}")
-        for part in chains:
-            part.li_run(cell, row, x, x)
-            part.mcon(cell, x, row)
-        cc.bitline(cell, x, 0, snap(chains[-1].contacts[row] + cc.REACH))
-
-
 def column_mux(layout, groups=8, name="column_mux"):
     """NMOS pass gates from every bitline to its group's V_IN, gated by Yj.
 
@@ -85,7 +72,7 @@ def column_mux(layout, groups=8, name="column_mux"):
     chain_.draw_nmos(cell, groups)
 
     for g in range(groups):
-        bitlines_to(cell, g, [chain_])
+        cc.bitline_contacts(cell, g, [chain_], CHAIN)
 
         # V_IN rows joined on column 0's track
         x0 = cc.column_x(g, 0)
@@ -100,15 +87,10 @@ def column_mux(layout, groups=8, name="column_mux"):
     cc.bitline(cell, x_d, 0, height)
 
     # ports
+    cc.bottom_pins(cell, groups, dummy=True)
     for g in range(groups):
-        for j in range(GROUP):
-            x = cc.column_x(g, j)
-            draw.pin(c, "met1", f"BL{g * GROUP + j}", x - 0.13, 0, x + 0.13, 0.3)
         x = cc.column_x(g, 0)
         draw.pin(c, "met1", vins[g], x - 0.13, height - 0.3, x + 0.13, height)
-    draw.pin(c, "met1", "BLD", x_d - 0.13, 0, x_d + 0.13, 0.3)
-    x = cc.strap_x(0)
-    draw.pin(c, "met1", "VSS", x - 0.1, 0, x + 0.1, 0.3)
     return cell
 
 
@@ -132,13 +114,13 @@ def column_mux_tg(layout, groups=8, name="column_mux_tg"):
     lower = chain(groups, GATES, "OUT")
     y_upper = snap(lower.height + WELL_GAP)
     upper = chain(groups, GATES_B, "OUT", PMOS_L, y_upper)
-    x_right = snap(cc.column_x(groups - 1, GROUP - 1) + cc.WIDTH / 2 + R["poly_endcap"])
+    x_right = cc.line_end(groups)
     lower.draw_nmos(cell, groups)
     places = upper.draw(cell, "p", 0.0, x_right, "VDD", [VDD_TAP_X], tap_left=snap(VDD_TAP_X - 0.3))
     upper.gate_pads(cell, places)
 
     for g in range(groups):
-        bitlines_to(cell, g, [lower, upper])
+        cc.bitline_contacts(cell, g, [lower, upper], CHAIN)
 
         # output rows on li to the strap column's met1
         xs = cc.strap_x(g)
@@ -157,12 +139,7 @@ def column_mux_tg(layout, groups=8, name="column_mux_tg"):
     draw.rect(c, "nsdm", snap(VDD_TAP_X - 0.3 - grow), snap(cc.BASE - grow),
               snap(x_right + grow), snap(y_upper + cc.TAP_LOW + cc.TAP_H + grow))
 
-    for g in range(groups):
-        for j in range(GROUP):
-            x = cc.column_x(g, j)
-            draw.pin(c, "met1", f"BL{g * GROUP + j}", x - 0.13, 0, x + 0.13, 0.3)
-    x = cc.strap_x(0)
-    draw.pin(c, "met1", "VSS", x - 0.1, 0, x + 0.1, 0.3)
+    cc.bottom_pins(cell, groups, dummy=False)
     box = draw.li_to_met1(c, VDD_TAP_X, upper.tap_y(), wide="x")
     draw.pin(c, "met1", "VDD", box.left, box.bottom, box.right, box.top)
     return cell

@@ -14,7 +14,8 @@ R = RULES
 # Devices (um)
 # ==============================================================================
 
-# precharge of the dummy bitline from VDDCS, gate PCHB
+# Precharge of the dummy bitline from VDDCS, gate PCHB. At 0.84 um it left
+# V_REF 0.2 V short of the supply after 2.1 ns at ss_cold.
 PRECHARGE_W = 1.5
 PRECHARGE_L = 0.25
 
@@ -69,13 +70,7 @@ def precharge_row(layout, groups=8, name="precharge_row"):
 
     # bitlines through the row, their contacts on met1
     for g in range(groups):
-        for j in range(GROUP):
-            x = cc.column_x(g, j)
-            cc.bitline(cell, x, 0, height)
-            first, nets = CHAIN[j]
-            row = first + nets.index(f"BL{j}")
-            chain_.li_run(cell, row, x, x)
-            chain_.mcon(cell, x, row)
+        cc.bitline_contacts(cell, g, [chain_], CHAIN, top=height)
 
     # VSS along the contact rows to every strap
     x_first = cc.strap_x(0)
@@ -91,7 +86,7 @@ def precharge_row(layout, groups=8, name="precharge_row"):
     # Precharge of the dummy bitline
     # ==========================================================================
 
-    # VDDCS below | PCHB | dummy above, as wide as two cell columns' room
+    # VDDCS below, PCHB, the dummy above
     x_d = cc.dummy_x(groups)
     x0 = snap(x_d - cc.WIDTH / 2)
     x1 = snap(x0 + PRECHARGE_W)
@@ -128,14 +123,7 @@ def precharge_row(layout, groups=8, name="precharge_row"):
     draw.rect(c, "li", x1 - 0.17 - 0.06, tap_bottom + 0.06, x1 - 0.06, y_source)
     draw.nwell(c, x0, tap_bottom, x1, y_top, R["nwell_pdiff_enclosure"])
 
-    # ports
-    for g in range(groups):
-        for j in range(GROUP):
-            x = cc.column_x(g, j)
-            draw.pin(c, "met1", f"BL{g * GROUP + j}", x - 0.13, 0, x + 0.13, 0.3)
-    draw.pin(c, "met1", "BLD", x_d - 0.13, 0, x_d + 0.13, 0.3)
-    x = cc.strap_x(0)
-    draw.pin(c, "met1", "VSS", x - 0.1, 0, x + 0.1, 0.3)
+    cc.bottom_pins(cell, groups, dummy=True)
 
     cell.device("p", "BLD", "PCHB", "VDDCS", "VDDCS", PRECHARGE_W, PRECHARGE_L,
                 {"ad": round(PRECHARGE_W * sd, 6), "as": round(PRECHARGE_W * sd, 6),

@@ -14,7 +14,7 @@ from kimlo.cells import rom_tile
 from kimlo.cells import sense_amp as sa
 from kimlo.cells import share_row as sh
 from kimlo.contents import GROUP
-from kimlo.tech import PINS, RULES, snap
+from kimlo.tech import RULES, snap
 
 R = RULES
 
@@ -47,34 +47,6 @@ VREF_GAP = 0.5
 REPLICA_X = 5.0
 REPLICA_Y = 2.6
 VDD_GAP = 0.5
-
-
-def pins(cell):
-    """{port: (layer name, box)} of a drawn cell's own pins."""
-    layout = cell.layout
-    found = {}
-    for name, (number, datatype) in PINS.items():
-        index = layout.find_layer(number, datatype)
-        label = layout.find_layer(number, 5)
-        if index is None or label is None:
-            continue
-        texts = [(shape.text_string, shape.text_dpos) for shape in
-                 cell.cell.shapes(label).each() if shape.is_text()]
-        for shape in cell.cell.shapes(index).each():
-            box = shape.dbox
-            for text, at in texts:
-                if box.contains(at):
-                    found[text] = (name, box)
-    return found
-
-
-def repin(cell, child, x, y, names):
-    """Pins of the top cell over a child's pins placed at (x, y)."""
-    found = pins(child)
-    for port, net in names.items():
-        layer, box = found[port]
-        moved = box.moved(x, y)
-        draw.pin(cell.cell, layer, net, moved.left, moved.bottom, moved.right, moved.top)
 
 
 def read_slice(layout, name="read_slice"):
@@ -132,7 +104,6 @@ def read_slice(layout, name="read_slice"):
     # ==========================================================================
 
     # the strap's VSS strip from the array through the rows to the ring
-    x_strap = cc.strap_x(0)
     cc.vss_strip(cell, 0, y_pre - 0.3, y_pre + 0.1)
     cc.vss_strip(cell, 0, y_share + share_height - 0.1, y_amp + 0.2)
 
@@ -154,7 +125,6 @@ def read_slice(layout, name="read_slice"):
     # ==========================================================================
 
     fingers = REPLICAS * REPLICA_FINGERS
-    sd = draw.source_drain_length()
     xb = snap(REPLICA_X + 0.6)
     yb = snap(y_mux + REPLICA_Y)
     rep = draw.mos(c, "p", xb, yb, mp.FINGER_W, mp.LENGTH, fingers=fingers)
@@ -163,7 +133,7 @@ def read_slice(layout, name="read_slice"):
 
     # gates joined below the fingers, contacted at the left end
     bar_y = snap(yb - R["poly_endcap"] - 0.135)
-    first, last = rep["gates"][0], rep["gates"][-1]
+    last = rep["gates"][-1]
     x_gate = snap(xb - 0.35)
     draw.rect(c, "poly", x_gate - 0.165, bar_y - 0.135, last[1], bar_y + 0.135)
     for g0, g1 in rep["gates"]:
@@ -208,12 +178,12 @@ def read_slice(layout, name="read_slice"):
     # Ports
     # ==========================================================================
 
-    repin(cell, amp, x_amp, y_amp, {net: net for net in ("SAEB", "DOUT", "DONE", "VDD", "VSS")})
-    repin(cell, array, 0, 0, {f"WL{r}": f"WL{r}" for r in range(ROWS)})
-    repin(cell, precharge, 0, y_pre, {f"PD{j}": f"PD{j}" for j in range(GROUP)}
-          | {"PCHB": "PCHB", "VDDCS": "VDDCS"})
-    repin(cell, column, 0, y_mux, {f"Y{j}": f"Y{j}" for j in range(GROUP)})
-    repin(cell, share, 0, y_share, {"CS": "CS", "CSB": "CSB", "PCH": "PCH"})
+    cell.repin(amp, x_amp, y_amp, {net: net for net in ("SAEB", "DOUT", "DONE", "VDD", "VSS")})
+    cell.repin(array, 0, 0, {f"WL{r}": f"WL{r}" for r in range(ROWS)})
+    cell.repin(precharge, 0, y_pre, {f"PD{j}": f"PD{j}" for j in range(GROUP)}
+               | {"PCHB": "PCHB", "VDDCS": "VDDCS"})
+    cell.repin(column, 0, y_mux, {f"Y{j}": f"Y{j}" for j in range(GROUP)})
+    cell.repin(share, 0, y_share, {"CS": "CS", "CSB": "CSB", "PCH": "PCH"})
     draw.pin(c, "met1", "VIN", x_vin - 0.13, y_vin_via - 0.5, x_vin + 0.13, y_vin_via - 0.2)
     draw.pin(c, "met2", "VREF", x_up - half, y_rail - half, x_up + half, y_rail + half)
 

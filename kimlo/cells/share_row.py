@@ -57,9 +57,9 @@ def share_row(layout, groups=8, name="share_row"):
     The row sits on the column mux. V_IN comes up column 0's met1 track and
     goes on up to the sense amplifier, V_REF leaves each group up column 3's
     track to a met2 rail above the row, and the rail meets the dummy bitline,
-    which is V_REF and passes through the row. VSS reaches the resets on li from the
-    straps' met1 strips. CSB, CS and PCH end in met1 pads left of the first
-    group; the two CSB lines are joined there.
+    which is V_REF and passes through the row. VSS reaches the resets on li
+    from the straps' met1 strips. CSB, CS and PCH end in met1 pads left of
+    the first group, where the two CSB lines are joined.
     """
     vins = [mux.vin_name(groups, g) for g in range(groups)]
     ports = vins + ["CS", "CSB", "PCH", "VREF", "VSS"]
