@@ -11,7 +11,7 @@ ARRAY   := rom_array_32x32
 CONTENTS ?= rom/csrom_32x32.hex
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build test extract cbl budget extract-array contents cbl-array rings extract-amp balance clean
+.PHONY: all build test extract cbl budget extract-array contents cbl-array rings wires extract-amp balance clean
 
 all: build
 
@@ -76,6 +76,14 @@ rings: build
 	$(PYTHON) rules/guard_rings.py $(addprefix build/gds/,$(addsuffix .gds,$(RINGED)))
 
 # ==============================================================================
+# The array strap's ports, which signoff's lvs refuses for a cell with no device
+# ==============================================================================
+
+wires: build
+	$(PYTHON) rules/wire_nets.py build/gds/array_strap.gds build/pins/array_strap.pins \
+		--across 'WL*' --tied VSS
+
+# ==============================================================================
 # The sense amplifier's two outputs within 0.1 fF of each other after extraction
 # ==============================================================================
 
@@ -89,7 +97,7 @@ balance: extract-amp
 # Test and sign-off
 # ==============================================================================
 
-test: build budget contents rings balance
+test: build budget contents rings wires balance
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

@@ -690,3 +690,29 @@ with the same columns.
        bench stretches its cycle by 2.2 at ss, as architecture 5.5 does.
      - phase generator and read bench (step 5)
      - open
+
+
+7. Findings from the array's primitives
+---------------------------------------
+
+DR44 came from a project issue on the primitives of the array. It is kept with
+the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 30 15 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - Status
+   * - DR44
+     - rom_cell, dummy_column and array_strap had no pins, so no check read
+       them alone.
+     - minor
+     - Every port is labelled in each top cell, and all three are checked
+       alone.
+     - each cell's drc, lvs and pex, and ``make wires``
+     - partly covered

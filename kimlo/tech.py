@@ -24,18 +24,23 @@ LAYERS = {
     "npc":    (95, 20),
 }
 
-# label and pin purposes of the routing layers
+# label and pin layers of every layer that carries a port, the substrate
+# (pwell) among them
 LABELS = {
-    "li":   (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
+    "pwell":  (64, 59),
+    "poly":   (66, 5),
+    "li":     (67, 5),
+    "met1":   (68, 5),
+    "met2":   (69, 5),
+    "met3":   (70, 5),
 }
 PINS = {
-    "li":   (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
+    "pwell":  (122, 16),
+    "poly":   (66, 16),
+    "li":     (67, 16),
+    "met1":   (68, 16),
+    "met2":   (69, 16),
+    "met3":   (70, 16),
 }
 
 DBU = 0.001

@@ -11,7 +11,7 @@ from kimlo.cell import Cell, new_layout
 from kimlo.cells import rom_cell as rc
 from kimlo.cells.rom_tile import rom_tile
 from kimlo.contents import bit, read_hex
-from kimlo.tech import LABELS, LAYERS
+from kimlo.tech import LABELS, LAYERS, PINS
 
 from conftest import ROOT
 
@@ -215,6 +215,44 @@ def test_tile_ports_labelled_on_met1(tile):
     assert len(ports) == 38
     assert pins["WL0"] == "input" and pins["BL0"] == "inout" and pins["VSS"] == "ground"
     assert set(ports) <= labels
+
+
+# ==============================================================================
+# Primitives checked alone
+# ==============================================================================
+
+@pytest.fixture(scope="module")
+def primitives(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("primitives")
+    for name in ("rom_cell", "dummy_column", "array_strap"):
+        build(name, folder)
+    return folder
+
+
+@pytest.mark.parametrize("name, layers", [
+    ("rom_cell",     {"BL": {"met1"}, "WL0": {"poly"}, "WL1": {"poly"}, "VSS": {"li", "pwell"}}),
+    ("dummy_column", {"BLD0": {"met1"}, "VSS": {"met1", "pwell"}}),
+    ("array_strap",  {**{f"WL{r}": {"poly"} for r in range(32)}, "VSS": {"met1"}}),
+])
+def test_primitive_pins_on_their_shapes(primitives, name, layers):
+    layout = kdb.Layout()
+    layout.read(str(primitives / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    ports = [line.split()[0] for line in (primitives / "pins" / f"{name}.pins").read_text().splitlines()]
+    assert set(ports) == set(layers)
+    found = {}
+    for layer, key in LABELS.items():
+        pins = kdb.Region(top.shapes(layout.layer(*PINS[layer])))
+        drawn = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer]))) if layer in LAYERS else None
+        for text in top.shapes(layout.layer(*key)).each():
+            if not text.is_text():
+                continue
+            found.setdefault(text.text_string, set()).add(layer)
+            pin = pins.interacting(kdb.Region(kdb.Box(text.text_pos, text.text_pos).enlarged(1, 1)))
+            assert pin.count() == 1, f"{name}: label {text.text_string} on {layer} has no pin shape"
+            if drawn is not None:
+                assert (pin - drawn).is_empty(), f"{name}: pin {text.text_string} leaves its {layer}"
+    assert found == layers
 
 
 # ==============================================================================

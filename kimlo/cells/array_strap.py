@@ -83,6 +83,13 @@ def array_strap(layout, rows=32, name=None):
         draw.rect(c, "nsdm", 0, edge, WIDTH, low)
         edge = high
     draw.rect(c, "nsdm", 0, edge, WIDTH, height)
+
+    # ports on the word lines and the met1 strip
+    for r in range(rows):
+        p, row = divmod(r, 2)
+        low, high = rc.gate_span(row)
+        draw.pin(c, "poly", f"WL{r}", 0, p * rc.HEIGHT + low, WIDTH, p * rc.HEIGHT + high)
+    draw.pin(c, "met1", "VSS", xc - MET1_HALF, bottom - reach, xc + MET1_HALF, top + reach)
     return cell
 
 

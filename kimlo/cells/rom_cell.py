@@ -37,6 +37,9 @@ BL_WIDTH = 0.26
 # li pad of the bitline contact
 DRAIN_PAD = (0.36, R["li_width"])
 
+# side of the substrate pin in a corner of the pair
+SUBSTRATE_PIN = 0.15
+
 
 def gate_span(row):
     """Bottom and top of the gate of a row (0 or 1) in pair coordinates."""
@@ -124,6 +127,18 @@ def rom_cell(layout, data=(0, 1), name=None):
         draw.rect(c, "li", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
         if bit == 0:
             draw.square(c, "licon", xc, y, R["licon_size"])
+
+    # Ports. A word-line pin stays on the poly left of the diffusion, so that
+    # its label does not fall on a gate. The pair has no tap, so VSS also
+    # names the substrate, which the taps of the level above tie to the VSS
+    # lines.
+    draw.pin(c, "met1", "BL", xc - BL_WIDTH / 2, 0, xc + BL_WIDTH / 2, HEIGHT)
+    for row in (0, 1):
+        low, high = gate_span(row)
+        draw.pin(c, "poly", f"WL{row}", 0, low, xc - half_w, high)
+        y = vss_centre(row)
+        draw.pin(c, "li", "VSS", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
+    draw.pin(c, "pwell", "VSS", 0, 0, SUBSTRATE_PIN, SUBSTRATE_PIN)
 
     # devices
     for row, bit in enumerate(data):

@@ -8,11 +8,11 @@ The cells drawn so far are listed below. Everything not yet built or met is list
 
 | cell | contents | sign-off |
 |---|---|---|
-| rom_cell | diffusion-programmed NOR cell pair on one bitline, a transistor for every bit, the source of a stored 1 left floating | inside rom_tile_32x4 |
-| dummy_column | all-zero dummy bitline with its gates tied to VSS | inside rom_tile_32x4 |
+| rom_cell | diffusion-programmed NOR cell pair on one bitline, a transistor for every bit, the source of a stored 1 left floating | LVS and extraction on its own, with its two VSS lines and the substrate joined by the level above. On its own it passes every DRC rule but Magic's latch-up rule LU.2, because the pair holds no tap. LU.2 holds inside rom_tile_32x4 and rom_array_32x32 and stays open in `signoff/pending` for the lone cell. |
+| dummy_column | all-zero dummy bitline with its gates tied to VSS | LVS and extraction on its own, with its VSS strip and the substrate joined by the level above. Its DRC on its own is as rom_cell's, open for LU.2 alone. |
 | rom_tile_32x4 | 32 rows by 4 bitlines and one dummy bitline, programmed from `rom/tile_32x4.hex`, with a p-tap run | DRC, LVS, extraction |
 | rom_tile_32x4_inverted | the same tile with every bit inverted, for the comparison of bitline loads | DRC, LVS, extraction |
-| array_strap | VSS strap between two groups of the array: word lines in poly, an li and met1 VSS strip, a p-tap at each pair boundary | inside rom_array_32x32 |
+| array_strap | VSS strap between two groups of the array: word lines in poly, an li and met1 VSS strip, a p-tap at each pair boundary | DRC and extraction on its own. Signoff's LVS refuses a cell with no device, so `make wires` checks its ports in its place and its LVS row stays open in `signoff/pending`. |
 | rom_array_32x32 | the macro's array: 32 word lines by 32 bitlines in 8 groups of 4 with a strap before each, the straps joined by two met2 VSS rails, and the dummy bitline, programmed from `rom/csrom_32x32.hex` | DRC, LVS, extraction, contents check |
 | ptap_ring | p-tap guard ring of any size, tap, li and met1 closed all round | not signed off on its own, because a cell with no device has no LVS to run. It is checked in DRC and LVS inside sense_amp and by the ring check. |
 | nwell_ring | n-tap ring of any size in an n-well that also covers its inside | not signed off on its own, because a cell with no device has no LVS to run. It is checked in DRC and LVS inside matched_pair and by the ring check. |
@@ -44,6 +44,6 @@ The two commands below build the cells and test them.
 | command | action |
 |---|---|
 | `make` | makes `.venv` if it is missing and writes every GDS, netlist and pin list into `build/` |
-| `make test` | makes `.venv` if it is missing and runs `make build`, `make budget`, `make contents`, `make rings`, `make balance`, the unit tests and `signoff run signoff/csrom.toml` |
+| `make test` | makes `.venv` if it is missing and runs `make build`, `make budget`, `make contents`, `make rings`, `make wires`, `make balance`, the unit tests and `signoff run signoff/csrom.toml` |
 
-`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `make contents` extracts `rom_array_32x32` and runs `rules/array_contents.py`, which rebuilds every bit from the transistors of the extracted netlist and fails unless all 1,024 match the contents file through the address mapping of `kimlo.contents.place`. The array's contents come from `rom/csrom_32x32.hex`, written by `rom/sine.py`; `make CONTENTS=FILE build contents` programs and checks another file of 128 hex words of 8 bits, and a file with a bad digit, another word count or a word wider than 8 bits is refused before anything is written. `make rings` runs `rules/guard_rings.py`, which fails unless every ptap_ring and nwell_ring in the built sense amplifier and matched pair is a closed loop of tap, contacts and first metal, and every sense amplifier and matched pair sits inside its ring. `make balance` extracts `sense_amp` and runs `rules/output_balance.py`, which fails when the wiring capacitance of its two outputs ZERO and ONE differs by more than 0.1 fF. The sign-off run measures the sense amplifier's offset with `benches/offset.sp`, 50 mismatch samples at each of tt, ss_cold, ff_cold and ff_hot, and its energy per decision, SAEB to DOUT and standby current with `benches/sense.sp` at tt, ss_cold and ff_hot. It reads the extracted `read_slice` with `benches/read_path.sp` at tt, ss_cold and ff_hot, three reads with a change of column select before each, and holds V_CS, V_REF less V_IN after the share and the data read; the post script `benches/read_path.py` prints the VDDCS energy over the hand value of `kimlo/analysis.py`. It runs `benches/crp.sp`, written by `benches/crp_deck.py`, at every locked corner, the conventional predecoder and `crp_predecoder` each on its own copy of the extracted `row_decoder` through a walk of 32 reads and 32 fixed random reads; the post script `benches/crp.py` prints each predecoder's energy per read, the savings, the settling of the lines and the wrong lines. `make cbl-array` measures five lines of the array at tt and is not part of CI. `.ci/run` installs only the system packages that are missing (ngspice, Magic, netgen-lvs, and python3-venv when `python3 -m venv` cannot work). It then checks that `signoff` is on the path and `PDK_ROOT` is set, and runs `make test`.
+`make budget` extracts the tile and the inverted tile, measures every bitline by a current ramp in ngspice at tt, ss_cold and ff_hot, fails when the two tiles differ by more than 2 % or a line leaves 0.7 to 1.3 of its hand count, and prints the sharing voltage and bitline energy that follow (about one core-minute). `make contents` extracts `rom_array_32x32` and runs `rules/array_contents.py`, which rebuilds every bit from the transistors of the extracted netlist and fails unless all 1,024 match the contents file through the address mapping of `kimlo.contents.place`. The array's contents come from `rom/csrom_32x32.hex`, written by `rom/sine.py`; `make CONTENTS=FILE build contents` programs and checks another file of 128 hex words of 8 bits, and a file with a bad digit, another word count or a word wider than 8 bits is refused before anything is written. `make rings` runs `rules/guard_rings.py`, which fails unless every ptap_ring and nwell_ring in the built sense amplifier and matched pair is a closed loop of tap, contacts and first metal, and every sense amplifier and matched pair sits inside its ring. `make wires` runs `rules/wire_nets.py` on `array_strap`, which fails unless every port of its pin list is labelled on a net of its own, every word line crosses the strap from its left edge to its right edge, and every tap lies on VSS. `make balance` extracts `sense_amp` and runs `rules/output_balance.py`, which fails when the wiring capacitance of its two outputs ZERO and ONE differs by more than 0.1 fF. The sign-off run measures the sense amplifier's offset with `benches/offset.sp`, 50 mismatch samples at each of tt, ss_cold, ff_cold and ff_hot, and its energy per decision, SAEB to DOUT and standby current with `benches/sense.sp` at tt, ss_cold and ff_hot. It reads the extracted `read_slice` with `benches/read_path.sp` at tt, ss_cold and ff_hot, three reads with a change of column select before each, and holds V_CS, V_REF less V_IN after the share and the data read; the post script `benches/read_path.py` prints the VDDCS energy over the hand value of `kimlo/analysis.py`. It runs `benches/crp.sp`, written by `benches/crp_deck.py`, at every locked corner, the conventional predecoder and `crp_predecoder` each on its own copy of the extracted `row_decoder` through a walk of 32 reads and 32 fixed random reads; the post script `benches/crp.py` prints each predecoder's energy per read, the savings, the settling of the lines and the wrong lines. `make cbl-array` measures five lines of the array at tt and is not part of CI. `.ci/run` installs only the system packages that are missing (ngspice, Magic, netgen-lvs, and python3-venv when `python3 -m venv` cannot work). It then checks that `signoff` is on the path and `PDK_ROOT` is set, and runs `make test`.
