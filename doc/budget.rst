@@ -593,12 +593,15 @@ of C_I at tt, or trim the balance loads by the difference.
 ``benches/offset.sp`` runs one mismatch sample per run on the extracted
 ``sense_amp``. After a precharge it shares for 0.5 ns, draws a current from
 V_IN for 1.0 ns, fires SAEB and reads the decision on the labelled nets ZERO
-and ONE 2 ns later. The trip is found by bisection on the current over 16 uA
-in 7 steps, and offset_frac is (V_trip - V_CS/2)/V_CS with V_CS the V_IN of
-the read with nothing drawn. The last step of the search is 125 nA, which moves
-V_IN by about 3.3 mV, or 0.015 of V_CS, with the amplifier's own load on V_IN.
-A search whose bracket never closes voids the run. The parts that are not
-drawn yet stand in as listed below.
+and ONE 2 ns later. At ss_cold the amplifier takes longer than 2 ns to decide
+an input near its trip, and a sample that has not decided by then counts as a
+0, so the ss_cold figures lie above the static trip point. The trip is found
+by bisection on the current over 16 uA in 7 steps, and offset_frac is
+(V_trip - V_CS/2)/V_CS with V_CS the V_IN of the read with nothing drawn. The
+last step of the search is 125 nA, which moves V_IN by about 3.3 mV, or 0.015
+of V_CS, with the amplifier's own load on V_IN. A search whose bracket never
+closes voids the run. The parts that are not drawn yet stand in as listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -665,11 +668,12 @@ was printed by ``signoff sim signoff/csrom.toml offset --corner C --samples
      - -0.235
      - 0.266
 
-The row is met at every corner with 0.11 of margin, and the worst figure,
-0.290 at ff_cold, is smaller than the first amplifier's 0.368 there. The mean
-moves by only 0.08 from ss_cold to ff_cold. The stand-in share switch leaves
-V_REF up to 11 mV from V_IN at ff_cold, because its V_REF-side dummies were
-sized for the first amplifier at tt.
+The row is met at tt, ff_cold and ff_hot with 0.11 of margin. The ss_cold
+figures are read before every sample has decided and overstate the margin
+there. The worst figure at the other three corners, 0.290 at ff_cold, is
+smaller than the first amplifier's 0.368 there. The stand-in share switch
+leaves V_REF up to 11 mV from V_IN at ff_cold, because its V_REF-side dummies
+were sized for the first amplifier at tt.
 
 The sizes came from Monte Carlo runs of the extracted amplifier in this
 bench. The first layout, with cross-coupled PMOS of 1.0 / 0.25, cross-coupled
