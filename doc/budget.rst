@@ -1985,9 +1985,10 @@ as from an earlier landing were not run again for this one.
    * - ``make build`` (earlier landing)
      - 0.5
      - 0.4
-   * - unit tests (724, in the CI run below)
-     - 50.4
-     - about 39
+   * - unit tests (746, wall time in the CI run below, CPU time in a run of
+       them alone on the same clone)
+     - 64.2
+     - 90.8
    * - ``make budget`` on all 8 cores (at the tile's landing)
      - 34.6
      - 67.7
@@ -2016,15 +2017,15 @@ as from an earlier landing were not run again for this one.
      - about 25 each
      - 22 to 27 each
    * - the spec check of ``signoff run`` in the CI run below
-     - 161
+     - 231
      -
    * - the faults check of ``signoff run`` in the CI run below
-     - 676
+     - 836
      -
    * - ``.ci/run`` on a clean clone of this landing with an empty HOME, all
        8 cores
-     - 931
-     - 2,097
+     - 1,180
+     - 2,797
 
 The offset row samples four corners at about 4.4 CPU-s a sample, and the
 fault ``sense_pair_skewed`` runs the row once more on one core, which makes
@@ -2037,8 +2038,8 @@ path adds two runs of about 52 CPU-s at tt to the spec check, one more in its
 fault ``pb_lines_swapped`` with a build, and the DRC, LVS and extraction of
 its five cells, about 3.5 core-minutes by count. The walk run and the ss_cold
 and ff_hot runs have no row and are not run in CI. The whole of ``.ci/run``
-took 2,097 CPU-s (user and system, about 35 core-minutes) in the clean-clone
-run of this landing, against 1,639 CPU-s at the row path's landing, well
+took 2,797 CPU-s (user and system, about 47 core-minutes) in the clean-clone
+run of this landing, against 2,097 CPU-s at the crp bench's landing, well
 under the 100 core-minutes of architecture 5.8. On 2 cores the faults would
 still take about 900 s and the spec check about 600 s, so the run would end
 within about 28 minutes against the limit of 60 (an estimate, not run on 2
@@ -2052,7 +2053,10 @@ about 2 core-minutes more of CI's wall time. DRC, LVS and extraction of
 
 The array adds about 25 CPU-s to ``signoff run`` (DRC, LVS and extraction of
 1,056 devices, and the faults ``pair_rows_swapped`` and
-``strap_taps_dropped``) and 4 CPU-s for ``make contents``.
+``strap_taps_dropped``) and 4 CPU-s for ``make contents``. Checking
+``rom_cell``, ``dummy_column`` and ``array_strap`` alone adds a few seconds
+to DRC, LVS and extraction, ``make wires`` takes about a second, and the
+fault ``strap_word_line_cut`` took 2 s of the faults check.
 
 ``make budget`` runs two ngspice decks per corner, one per tile, two at a time.
 Each deck sets up one instance of its tile and ramps its five lines in turn,
