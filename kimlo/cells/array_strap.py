@@ -60,7 +60,8 @@ def array_strap(layout, rows=32, name=None):
     for p in range(pairs):
         for row in (0, 1):
             low, high = rc.gate_span(row)
-            draw.rect(c, "poly", 0, p * rc.HEIGHT + low, WIDTH, p * rc.HEIGHT + high)
+            line = draw.rect(c, "poly", 0, p * rc.HEIGHT + low, WIDTH, p * rc.HEIGHT + high)
+            draw.pin(c, "poly", f"WL{2 * p + row}", line.left, line.bottom, line.right, line.top)
             y = p * rc.HEIGHT + rc.vss_centre(row)
             draw.rect(c, "li", 0, y - half_li, WIDTH, y + half_li)
 
@@ -69,7 +70,8 @@ def array_strap(layout, rows=32, name=None):
     top = height - rc.HEIGHT + rc.vss_centre(1) + half_li
     draw.rect(c, "li", xc - half_li, bottom, xc + half_li, top)
     reach = R["met1_mcon_enclosure2"] - R["met1_mcon_enclosure"]
-    draw.rect(c, "met1", xc - MET1_HALF, bottom - reach, xc + MET1_HALF, top + reach)
+    strip = draw.rect(c, "met1", xc - MET1_HALF, bottom - reach, xc + MET1_HALF, top + reach)
+    draw.pin(c, "met1", "VSS", strip.left, strip.bottom, strip.right, strip.top)
     draw.mcon_column(c, xc, bottom, top)
 
     # taps in p implant, n implant over the rest
@@ -83,13 +85,6 @@ def array_strap(layout, rows=32, name=None):
         draw.rect(c, "nsdm", 0, edge, WIDTH, low)
         edge = high
     draw.rect(c, "nsdm", 0, edge, WIDTH, height)
-
-    # ports on the word lines and the met1 strip
-    for r in range(rows):
-        p, row = divmod(r, 2)
-        low, high = rc.gate_span(row)
-        draw.pin(c, "poly", f"WL{r}", 0, p * rc.HEIGHT + low, WIDTH, p * rc.HEIGHT + high)
-    draw.pin(c, "met1", "VSS", xc - MET1_HALF, bottom - reach, xc + MET1_HALF, top + reach)
     return cell
 
 

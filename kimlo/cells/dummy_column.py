@@ -49,7 +49,7 @@ def dummy_column(layout, rows=32, columns=1, name="dummy_column"):
     # VSS strip
     reach = R["licon_size"] / 2 + R["licon_diff_enclosure"]
     draw.rect(c, "li", right + STRIP_LEFT, 0, right + STRIP_RIGHT, height)
-    draw.rect(c, "met1", xc - MET1_HALF, -reach, xc + MET1_HALF, height + reach)
+    strip = draw.rect(c, "met1", xc - MET1_HALF, -reach, xc + MET1_HALF, height + reach)
     draw.mcon_column(c, xc, 0, height)
     npc = R["licon_size"] / 2 + R["npc_licon_enclosure"]
     draw.rect(c, "npc", xc - npc, rc.HEIGHT / 2 - npc, xc + npc, height - rc.HEIGHT / 2 + npc)
@@ -58,7 +58,7 @@ def dummy_column(layout, rows=32, columns=1, name="dummy_column"):
     for k in range(columns):
         x = k * rc.COLUMN + rc.COLUMN / 2
         draw.pin(c, "met1", f"BLD{k}", x - rc.BL_WIDTH / 2, 0, x + rc.BL_WIDTH / 2, height)
-    draw.pin(c, "met1", "VSS", xc - MET1_HALF, -reach, xc + MET1_HALF, height + reach)
+    draw.pin(c, "met1", "VSS", strip.left, strip.bottom, strip.right, strip.top)
     draw.pin(c, "pwell", "VSS", 0, 0, rc.SUBSTRATE_PIN, rc.SUBSTRATE_PIN)
     return cell
 

@@ -109,35 +109,31 @@ def rom_cell(layout, data=(0, 1), name=None):
     draw.rect(c, "diff", xc - half_w, bottom, xc + half_w, top)
     draw.rect(c, "nsdm", 0, 0, COLUMN, HEIGHT)
 
-    # word lines
+    # Word lines. Each pin stays on the poly left of the diffusion, so that
+    # its label does not fall on a gate.
     for row in (0, 1):
         low, high = gate_span(row)
         draw.rect(c, "poly", 0, low, COLUMN, high)
+        draw.pin(c, "poly", f"WL{row}", 0, low, xc - half_w, high)
 
     # bitline contact
     draw.square(c, "licon", xc, drain_y, R["licon_size"])
     pad_x, pad_y = DRAIN_PAD[0] / 2, DRAIN_PAD[1] / 2
     draw.rect(c, "li", xc - pad_x, drain_y - pad_y, xc + pad_x, drain_y + pad_y)
     draw.square(c, "mcon", xc, drain_y, R["mcon_size"])
-    draw.rect(c, "met1", xc - BL_WIDTH / 2, 0, xc + BL_WIDTH / 2, HEIGHT)
+    line = draw.rect(c, "met1", xc - BL_WIDTH / 2, 0, xc + BL_WIDTH / 2, HEIGHT)
+    draw.pin(c, "met1", "BL", line.left, line.bottom, line.right, line.top)
 
     # VSS lines and the contacts of stored 0
     for row, bit in enumerate(data):
         y = vss_centre(row)
-        draw.rect(c, "li", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
+        line = draw.rect(c, "li", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
+        draw.pin(c, "li", "VSS", line.left, line.bottom, line.right, line.top)
         if bit == 0:
             draw.square(c, "licon", xc, y, R["licon_size"])
 
-    # Ports. A word-line pin stays on the poly left of the diffusion, so that
-    # its label does not fall on a gate. The pair has no tap, so VSS also
-    # names the substrate, which the taps of the level above tie to the VSS
-    # lines.
-    draw.pin(c, "met1", "BL", xc - BL_WIDTH / 2, 0, xc + BL_WIDTH / 2, HEIGHT)
-    for row in (0, 1):
-        low, high = gate_span(row)
-        draw.pin(c, "poly", f"WL{row}", 0, low, xc - half_w, high)
-        y = vss_centre(row)
-        draw.pin(c, "li", "VSS", 0, y - R["li_width"] / 2, COLUMN, y + R["li_width"] / 2)
+    # The pair has no tap, so VSS also names the substrate, which the taps of
+    # the level above tie to the VSS lines.
     draw.pin(c, "pwell", "VSS", 0, 0, SUBSTRATE_PIN, SUBSTRATE_PIN)
 
     # devices
